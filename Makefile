@@ -4,20 +4,25 @@
 #   make test     build everything from source and run signoff on every
 #                 configuration in signoff/; the last line of each is the verdict
 #   make tables   regenerate sizing/tables/ (ngspice sweeps, ~3 minutes)
-#   make plots    regenerate docs/plots/conversion_tt.png (one conversion at tt)
+#   make plots    regenerate doc/plots/conversion_tt.png (one conversion at tt)
+#   make layout   draw the pump: build/layout/petac_pump.gds (make pump-netlist
+#                 extracts it for the converter benches)
+#   make crossings  each block's shortest bench at the crossing corners
+#                 (outside CI; doc/crossings.md records the figures)
 
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test tables plots clean
+.PHONY: all sweep test tables plots crossings clean
 all: sweep
 
 include rtl/rtl.mk
+-include layout/layout.mk
 
-sweep: rtl
+sweep: rtl pump-netlist
 	$(SIGNOFF) sim signoff/petac.toml gain --corner tt
 
-test: rtl rtl-test
+test: rtl rtl-test pump-netlist
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
@@ -29,7 +34,16 @@ tables:
 
 plots: rtl
 	$(SIGNOFF) sim signoff/petac.toml convtime --corner tt
-	python3 docs/plots/plot_conversion.py build/signoff/petac.sim.convtime/spec/convtime/tt/conversion.txt docs/plots/conversion_tt.png
+	python3 doc/plots/plot_conversion.py build/signoff/petac.sim.convtime/spec/convtime/tt/conversion.txt doc/plots/conversion_tt.png
+
+CROSSING_BENCHES := pfd_block pump_block bias_block cdac_block comp_block
+CROSSING_CORNERS := slow_cold_hv fast_hot_lv fast_cold ss_bcs ff_wcs
+crossings: rtl
+	@mkdir -p build/crossings
+	@set -e; for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
+	  echo "== $$b $$c"; \
+	  $(SIGNOFF) sim crossings/petac.toml $$b --corner $$c --out build/crossings/$$b.$$c; \
+	done; done 2>&1 | tee build/crossings/crossings.log
 
 clean:
 	rm -rf build

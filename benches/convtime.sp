@@ -1,12 +1,9 @@
-* convtime: one conversion of the whole converter, stop edge to VALID and READY
-* EN rises at 5 ns; the logic settles, boosts, resets, presets and raises
-* READY (~170 ns). HIT comes 1.0 ns before the CLK edge at 202 ns; that edge
-* stops the interval. stop_to_ready_ns runs from that raw CLK edge (50%) to
-* READY: T_on, the DONE synchroniser, 14 compare cycles, VALID, the reset,
-* the release, the preset and the re-arm.
+* convtime: one conversion, from the stop edge to VALID and to READY again
+* HIT comes 1.0 ns before the CLK edge at 114.5 ns; stop_to_ready_ns runs from
+* that CLK edge at the generator to READY.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-.param tclk=6.25n tedge=202n dt=1.0n
+.param tclk=6.25n tedge=114.5n dt=1.0n
 * CLK: 160 MHz edges at 2 ns + k 6.25 ns, present for four cycles around the
 * hit only (elsewhere they only clock zeros through the armed detector; the
 * power bench runs CLK throughout). CLKC runs, 3.7 ns after CLK: DONE comes
@@ -21,7 +18,7 @@ set num_threads=1
 option method=trap
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd v(xtdc.u) v(xtdc.d) v(xtdc.done)
 + v(xtdc.topp) v(xtdc.topn) v(xtdc.latch) v(xtdc.cmp) v(xtdc.rst_top) v(xtdc.arm_n)
-tran 50p 370n 0 500p
+tran 50p 282.5n 0 500p
 let vh = v(vdd)[0]/2
 meas tran t_ready0 when v(ready)=$&vh rise=1
 meas tran t_stop when v(clk)=$&vh rise=3
@@ -36,7 +33,7 @@ echo "first_ready_ns = $&first_ready"
 echo "stop_to_valid_ns = $&stop_to_valid"
 echo "stop_to_ready_ns = $&stop_to_ready"
 echo "code = $&code1"
-* the waveform for docs/plots/plot_conversion.py (make plots), in this run's folder
+* the waveform for doc/plots/plot_conversion.py (make plots), in this run's folder
 wrdata conversion.txt v(hit) v(clk) v(xtdc.u) v(xtdc.d) v(xtdc.done) v(xtdc.topp) v(xtdc.topn)
 + v(xtdc.latch) v(xtdc.cmp) v(xtdc.rst_top) v(xtdc.arm_n) v(valid) v(ready) v(code)
 .endc

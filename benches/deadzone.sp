@@ -6,9 +6,9 @@
 * edge, in mV) and its smallest step, which moves with mismatch samples.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-* Stop edges at 202 ns + i 162.5 ns (26 CLK cycles apart: READY is back
+* Stop edges at 114.5 ns + i 162.5 ns (26 CLK cycles apart: READY is back
 * ~142 ns after a stop edge, convtime). CLK runs four cycles around each hit.
-.param tclk=6.25n tsp=162.5n te0=202n
+.param tclk=6.25n tsp=162.5n te0=114.5n
 * CLK and HIT: one source per window, in series (they never overlap)
 VCLK0 clk ck1 pulse(0 {vdd} {te0+0*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLK1 ck1 ck2 pulse(0 {vdd} {te0+1*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
@@ -26,7 +26,7 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 set num_threads=1
 option method=trap
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd
-tran 50p 1000n 0 500p
+tran 50p 912.5n 0 500p
 let vh = v(vdd)[0]/2
 let codes = vector(5)
 let qmv = vector(5)
@@ -41,7 +41,7 @@ while i < 5
   end
   let tc = tv + 1n
   meas tran ci find v(code) at=$&tc
-  let te = 202n + i*162.5n
+  let te = 114.5n + i*162.5n
   let t1 = te - dts[i] - 1n
   let t2 = te + 2n
   meas tran v1 find v(vd) at=$&t1

@@ -2,11 +2,18 @@
 * A hit 1.0 ns before a CLK edge: U must last 1.0 ns + t_d + T_on, D must
 * last T_on, DONE must follow; a second hit while armed-and-done does nothing.
 VDD vdd 0 {vdd}
+VDRV vdrv 0 {vdd}
+.include benches/drivers.inc
 VARM arm_n 0 pwl(0 0 2n 0 2.05n {vdd})
 * CLK 160 MHz, rising at 5 ns, 11.25 ns, ...
-VCLK clk 0 pulse(0 {vdd} 5n 30p 30p 3.095n 6.25n)
+VCLK clk_gen 0 pulse(0 {vdd} 5n 30p 30p 3.095n 6.25n)
 * hit at 10.25 ns: 1.0 ns before the CLK edge at 11.25 ns; a second hit at 14 ns
-VHIT hit 0 pwl(0 0 10.25n 0 10.28n {vdd} 12n {vdd} 12.03n 0 14n 0 14.03n {vdd} 15n {vdd} 15.03n 0)
+VHIT hit_gen 0 pwl(0 0 10.25n 0 10.28n {vdd} 12n {vdd} 12.03n 0 14n 0 14.03n {vdd} 15n {vdd} 15.03n 0)
+* HIT and CLK through the bench's drivers and ~200 um of line
+XDH vdrv 0 hit_gen hit bench_drv
+XDC vdrv 0 clk_gen clk bench_drv
+CWH hit 0 20f
+CWC clk 0 20f
 XDUT vdd 0 hit clk arm_n u d done stop petac_pfd
 * load: the pump's switch drivers (two inverters, 2/4 um) and wire
 CLU u 0 15f
@@ -36,8 +43,11 @@ let u_width_ps = u_w*1e12
 let hit_to_u_ps = hit_to_u*1e12
 let clk_to_d_ps = clk_to_d*1e12
 let done_ps = done_t*1e12
-* the second hit at 14 ns must not raise U again: U stays low after its pulse
-meas tran u_late max v(u) from=13.5n to=20n
+* the second hit at 14 ns must not raise U again: U stays low after its pulse,
+* from 0.3 ns after it falls
+meas tran u_fall when v(u)=$&vh fall=1
+let t_quiet = u_fall + 0.3n
+meas tran u_late max v(u) from=$&t_quiet to=20n
 let late = u_late/vh
 echo "t_mid_ps = $&t_mid_ps"
 echo "t_end_ps = $&t_end_ps"

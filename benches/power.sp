@@ -1,30 +1,31 @@
 * power: every supply and reference at 5 MS/s, PCODE 22, CLK running
-* Hits 1 ns before the CLK edges at 202, 402 and 602 ns (one conversion every
-* 200 ns); power is averaged over the two whole periods 200.5-600.5 ns.
-* VDD's power includes the 10 uA IBIAS (drawn from the VDD source here).
-* The SAR logic runs in d_cosim and draws no current yet: its power is not
-* in total_uw; the plan's estimate for it (50 uW, architecture section 5)
-* is added in total_with_logic_estimate_uw until it is simulated as cells.
+* Hits 1 ns before the CLK edges at 114.5 and 314.5 ns; the average is taken
+* over the whole period 113-313 ns, with CLK running from 102 ns (before it
+* CLK only costs simulation time). VDD's power includes the 10 uA IBIAS.
+* Each reference is taken at its source, so its series resistance counts.
+* The SAR logic runs in d_cosim and draws no current: until its netlist is
+* simulated as cells, total_with_logic_estimate_uw adds ~100 uW for it
+* (about 40 flip-flops at 160 MHz).
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
 .param tclk=6.25n
-VCLK clk 0 pulse(0 {vdd} 2n 30p 30p 3.095n {tclk})
+VCLK clk 0 pulse(0 {vdd} {2n+16*tclk} 30p 30p 3.095n {tclk})
 VCLKC clkc 0 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk})
 VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
-VHIT hit 0 pulse(0 {vdd} 201n 30p 30p 5n 200n 3)
+VHIT hit 0 pulse(0 {vdd} 113.5n 30p 30p 5n 200n 2)
 .control
 set num_threads=1
 option method=trap
-save v(vdd) v(vcm) v(vrefp) v(vrefn) v(valid) v(ready) v(code) i(vdd) i(vvcm) i(vrp) i(vrn)
-tran 50p 601n 0 500p
+save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(valid) v(ready) v(code) i(vdd) i(vvcm) i(vrp) i(vrn)
+tran 50p 313.5n 0 500p
 let pvdd = -v(vdd)*i(vdd)
-let pvcm = -v(vcm)*i(vvcm)
-let pvrp = -v(vrefp)*i(vrp)
-let pvrn = -v(vrefn)*i(vrn)
-meas tran avdd avg pvdd from=200.5n to=600.5n
-meas tran avcm avg pvcm from=200.5n to=600.5n
-meas tran avrp avg pvrp from=200.5n to=600.5n
-meas tran avrn avg pvrn from=200.5n to=600.5n
+let pvcm = -v(vcm_src)*i(vvcm)
+let pvrp = -v(vrefp_src)*i(vrp)
+let pvrn = -v(vrefn_src)*i(vrn)
+meas tran avdd avg pvdd from=113n to=313n
+meas tran avcm avg pvcm from=113n to=313n
+meas tran avrp avg pvrp from=113n to=313n
+meas tran avrn avg pvrn from=113n to=313n
 * each rail counted by its magnitude: a reference that sinks current still
 * costs its regulator that power
 let total = (abs(avdd) + abs(avcm) + abs(avrp) + abs(avrn))*1e6
@@ -32,9 +33,9 @@ let uvdd = avdd*1e6
 let uvcm = avcm*1e6
 let uvrp = avrp*1e6
 let uvrn = avrn*1e6
-let withlogic = total + 50
+let withlogic = total + 100
 let vh = v(vdd)[0]/2
-meas tran nvalid when v(valid)=$&vh rise=2
+meas tran nvalid when v(valid)=$&vh rise=1
 echo "vdd_uw = $&uvdd"
 echo "vcm_uw = $&uvcm"
 echo "vrefp_uw = $&uvrp"

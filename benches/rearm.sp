@@ -1,14 +1,10 @@
 * rearm: a hit in the re-arm cycle (design review R5)
-* Conversion 1: hit 1.01 ns after the edge at 202 ns, stopped by the next
-* edge (5.24 ns). READY comes back 144.4 ns after that stop edge (convtime;
-* the logic's timing is the same at every corner, since DONE stays clear of
-* CLKC's edges). Then hit A 0.4 ns before READY (ARM_N still low: must be
-* ignored) and hit B 0.4 ns after it, again 5.24 ns before its stop edge:
-* B's code must equal conversion 1's. The figures hit_a_before_ready_ns and
-* hit_b_after_ready_ns show that the hits did straddle READY.
+* Hit A comes ~0.4 ns before READY returns (it must be ignored), hit B ~0.4 ns
+* after it; B's interval is conversion 1's (5.24 ns), so its code must be
+* the same. READY's time is convtime's, 144.4 ns after the stop edge.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-.param tclk=6.25n e0=202n tr1={202n+6.25n+144.36n}
+.param tclk=6.25n e0=114.5n tr1={114.5n+6.25n+144.36n}
 VCLK0 clk ck1 pulse(0 {vdd} {e0-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLK1 ck1 0 pulse(0 {vdd} {e0+23*tclk} 30p 30p 3.095n {tclk} 4)
 VHIT0 hit ht1 pulse(0 {vdd} {e0+1.01n} 30p 30p 5n 1 1)
@@ -20,7 +16,7 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 set num_threads=1
 option method=trap
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code)
-tran 50p 530n 0 500p
+tran 50p 442.5n 0 500p
 let vh = v(vdd)[0]/2
 meas tran tv1 when v(valid)=$&vh rise=1
 meas tran tv2 when v(valid)=$&vh rise=2

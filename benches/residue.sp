@@ -3,11 +3,12 @@
 * (hit 20 ns before a stop edge: CLK is held off until that edge, a bench
 * device to reach ~900 codes), and the same short one again. Figures: the
 * top-plate differential at the end of the reset that follows the long
-* conversion, in comparator LSB (0.666 mV, cdac_block), and the code shift
-* of the short conversion after the long one.
+* conversion, in LSB at the comparator (from the first preset step, B 32 ->
+* 512: 480 LSB, whole top-plate capacitance), and the code shift of the
+* short conversion after the long one.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-.param tclk=6.25n e0=202n e1={202n+28*6.25n} e2={202n+54*6.25n}
+.param tclk=6.25n e0=114.5n e1={114.5n+28*6.25n} e2={114.5n+54*6.25n}
 VCLK0 clk ck1 pulse(0 {vdd} {e0-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLK1 ck1 ck2 pulse(0 {vdd} {e1} 30p 30p 3.095n {tclk} 2)
 VCLK2 ck2 0 pulse(0 {vdd} {e2-2*tclk} 30p 30p 3.095n {tclk} 4)
@@ -19,8 +20,8 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
-save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd v(xtdc.rst_top)
-tran 50p 700n 0 500p
+save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd v(xtdc.rst_top) v(xtdc.b9)
+tran 50p 612.5n 0 500p
 let vh = v(vdd)[0]/2
 meas tran tv1 when v(valid)=$&vh rise=1
 meas tran tv2 when v(valid)=$&vh rise=2
@@ -36,8 +37,16 @@ meas tran cc find v(code) at=$&t3
 meas tran trel when v(xtdc.rst_top)=$&vh fall=1 from=$&tv2
 let tr = trel - 0.1n
 meas tran vres find v(vd) at=$&tr
-let resid = abs(vres)/0.666e-3
+meas tran tpre when v(xtdc.b9)=$&vh rise=1
+let tp0 = tpre - 0.5n
+let tp1 = tpre + 5n
+meas tran vpre0 find v(vd) at=$&tp0
+meas tran vpre1 find v(vd) at=$&tp1
+let lsb = abs(vpre1 - vpre0)/480
+let lsb_mv = lsb*1e3
+let resid = abs(vres)/lsb
 let shift = cc - ca
+echo "lsb_mv = $&lsb_mv"
 echo "code_short = $&ca"
 echo "code_long = $&cb"
 echo "code_short_after_long = $&cc"

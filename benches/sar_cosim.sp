@@ -8,7 +8,7 @@
 * StrongARM's SR latch holds Q). The DAC word and the code are read back as
 * voltages, sum of 2^k v(Bk)/vdd.
 *
-* Events, with the logic's default SETTLE_CYCLES = 16 (change settle_cycles
+* Events, with the logic's default SETTLE_CYCLES = 2 (change settle_cycles
 * below with it; the deck prints an error if READY is not up at a hit):
 *   hit 1, target 300          the figures: code, timing, the re-arm order
 *   a hit during the reset     ignored: DONE stays low (ARM_N is low)
@@ -16,7 +16,7 @@
 * Build the logic first: make rtl. Run: signoff sim signoff/petac.toml sar_cosim --corner tt
 
 .param vdd=1.2
-.param settle_cycles=16
+.param settle_cycles=2
 .param tclk=6.25n
 * READY rises on the falling edge that ends the preset: EN at 21.3 ns reaches
 * the logic on the rising edges at 25 and 31.25 ns; the first falling edge is

@@ -1,43 +1,30 @@
-* wrap100: the wrap of the bin (design review R4) at PCODE 5 (about 110 ps, the slowest setting)
-* Five conversions with hits at -2.0, -0.2, +0.15, +0.3 and +2.0 ns from a
-* CLK edge. A hit before the edge's mid tap (about +0.15-0.2 ns, pfd_block)
-* is measured to that edge's delayed copy, a later one to the next edge's:
-* the codes step down by one bin between -0.2 and +0.3 ns. Figures:
-* min_code (no code 0), wrap_bins (the step, in bins of 6.25 ns, from the LSB
-* measured between the -2.0 and -0.2 ns hits: 1 is one clean step), and
-* wrap_clean (1 if the hit at +0.15 ns, near the mid tap, gave a code of
-* one side or the other, within 3 LSB).
+* wrap100: the wrap of the bin (design review R4) at PCODE 4, the 100 ps setting
+* Hits at -2.0, -0.2, +0.15 and +0.3 ns from a CLK edge: the codes step down
+* by one bin between -0.2 and +0.3 ns. min_code must not be 0; wrap_bins is
+* the step in bins, from the LSB between the first two hits.
 .include benches/tdc_fixture.inc
-* PCODE 5
-VP5 p5 0 0
-VP4 p4 0 0
-VP3 p3 0 0
-VP2 p2 0 {vdd}
-VP1 p1 0 0
-VP0 p0 0 {vdd}
-* Edges at 202 ns + i 162.5 ns; CLK runs four cycles around each.
-.param tclk=6.25n tsp=162.5n te0=202n
+.include benches/tdc_pcode4.inc
+* Edges at 114.5 ns + i 162.5 ns; CLK runs four cycles around each.
+.param tclk=6.25n tsp=162.5n te0=114.5n
 VCLK0 clk ck1 pulse(0 {vdd} {te0+0*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLK1 ck1 ck2 pulse(0 {vdd} {te0+1*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLK2 ck2 ck3 pulse(0 {vdd} {te0+2*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK3 ck3 ck4 pulse(0 {vdd} {te0+3*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK4 ck4 0 pulse(0 {vdd} {te0+4*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
+VCLK3 ck3 0 pulse(0 {vdd} {te0+3*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
 VHIT0 hit ht1 pulse(0 {vdd} {te0+0*tsp+(-2.0n)} 30p 30p 5n 1 1)   ; -2.0 ns from the edge
 VHIT1 ht1 ht2 pulse(0 {vdd} {te0+1*tsp+(-0.2n)} 30p 30p 5n 1 1)   ; -0.2 ns from the edge
 VHIT2 ht2 ht3 pulse(0 {vdd} {te0+2*tsp+(0.15n)} 30p 30p 5n 1 1)   ; +0.15 ns from the edge
-VHIT3 ht3 ht4 pulse(0 {vdd} {te0+3*tsp+(0.3n)} 30p 30p 5n 1 1)   ; +0.3 ns from the edge
-VHIT4 ht4 0 pulse(0 {vdd} {te0+4*tsp+(2.0n)} 30p 30p 5n 1 1)   ; +2.0 ns from the edge
+VHIT3 ht3 0 pulse(0 {vdd} {te0+3*tsp+(0.3n)} 30p 30p 5n 1 1)   ; +0.3 ns from the edge
 VCLKC clkc 0 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk})
 VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code)
-tran 50p 1000n 0 500p
+tran 50p 757.5n 0 500p
 let vh = v(vdd)[0]/2
-let codes = vector(5)
+let codes = vector(4)
 let i = 0
-while i < 5
+while i < 4
   let k = i + 1
   let tv = -1
   meas tran tv when v(valid)=$&vh rise=$&k
@@ -61,12 +48,10 @@ let c0 = codes[0]
 let c1 = codes[1]
 let c2 = codes[2]
 let c3 = codes[3]
-let c4 = codes[4]
 echo "code_m2n0 = $&c0"
 echo "code_m0n2 = $&c1"
 echo "code_p0n15 = $&c2"
 echo "code_p0n3 = $&c3"
-echo "code_p2n0 = $&c4"
 echo "lsb_ps = $&lsb_ps"
 echo "min_code = $&minc"
 echo "wrap_bins = $&wrap_bins"

@@ -1,20 +1,6 @@
-* petac_pfd: phase-frequency detector with a delayed-clock edge choice and a
-* turn-on delay (plan: architecture, section 4 petac_pfd; review R4, R5).
-*
-*   HIT --> hit FF (D = 1) ------------------------------+--> U = hit & !DONE
-*   CLK --> buffer --> delay line --+ mid tap (t_d/2): arm FF (D = hit)
-*                                   + end tap (t_d)  : stop FF (D = arm) --+--> D = stop & !DONE
-*   DONE = latched (hit & stop) delayed by T_on; every FF is cleared by ARM_N low.
-*   STOP: the stop flip-flop, buffered, so that the user can take the coarse
-*   counter at the same delayed CLK edge that CODE is measured to (second
-*   review, case 3). The hit flip-flop carries a matching dummy buffer.
-*
-* No flip-flop is cleared by DONE: later HIT and CLK edges do nothing until
-* ARM_N re-arms the detector. U and D leave through identical gates with
-* identical loads; the pump's switch drivers are their only load.
-* Static logic of sg13_lv devices, L = 0.13 um. Unit inverter Wn = 0.5 um,
-* Wp = 1.0 um (PMOS about half the NMOS current per um at |Vgs| = VDD:
-* sizing/tables/mos_pmos.csv against mos_nmos.csv).
+* petac_pfd: phase-frequency detector with a delayed-clock edge choice and a turn-on delay
+* Static logic of sg13_lv devices, L = 0.13 um; unit inverter Wn 0.5 um,
+* Wp 1.0 um (PMOS about half the NMOS current per um: sizing/tables).
 
 * ---- gates (local to this block) ----
 .subckt petac_pfd_inv VDD VSS A Y wn=0.5u wp=1.0u

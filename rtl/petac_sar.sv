@@ -15,8 +15,8 @@
 //
 // Sequence (cycles of CLKC, 6.25 ns):
 //   EN low          reset at once: ARM_N 0, RST_TOP 1, B 32, READY 0, VALID 0, CODE 0
-//   EN released     two synchroniser stages, then SETTLE_CYCLES with RST_TOP 1
-//                   (bias settling), then BOOST_CYCLES with RST_TOP 0 (the reset
+//   EN released     two synchroniser stages, then SETTLE_CYCLES with RST_TOP 1,
+//                   then BOOST_CYCLES with RST_TOP 0 (the reset
 //                   switches' bootstrap capacitors charge only while RST_TOP is low)
 //   reset           RESET_CYCLES: ARM_N 0, RST_TOP 1, B 32 (the pedestal)
 //   release         one cycle: RST_TOP 0, B still 32
@@ -33,12 +33,13 @@
 `timescale 1ns / 1ps
 
 module petac_sar #(
-    // Bias settling after EN. 16 is a placeholder: the real count is sized by
-    // the bias-step bench at slow_cold and the smallest PCODE (design review R7).
-    parameter int SETTLE_CYCLES  = 16,
+    // Nothing analog moves at EN: the bias bank runs while EN is low, and a
+    // PCODE change or power-up needs EN low for t_PCODE (60 us, the biasstep
+    // bench at slow_cold; design review R7), far beyond any count here.
+    parameter int SETTLE_CYCLES  = 2,
     parameter int BOOST_CYCLES   = 2,     // recharge the reset switches' boosters
     parameter int RESET_CYCLES   = 5,     // 31.25 ns; the reset switch, 300 ohm on 6.7 pF, has tau 2 ns (R1)
-    parameter int REFRESH_CYCLES = 1024   // 6.4 us armed at most (R6)
+    parameter int REFRESH_CYCLES = 256    // 1.6 us armed at most: 0.2 LSB of drift at fast_hot (R6)
 ) (
     input  logic       clk,       // CLKC
     input  logic       en,        // rst_n

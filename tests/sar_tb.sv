@@ -6,7 +6,7 @@
 // below the target, so the SAR converges on the target).
 // It checks the reset state and unknown outputs, the start-up and re-arm order,
 // each conversion's trial words and LATCH pulses, the code and VALID, the
-// timing from DONE, EN dropped mid-conversion, and the refresh after 1024
+// timing from DONE, EN dropped mid-conversion, and the refresh after 256
 // idle cycles. The last line is "N passed, N failed".
 //
 // Run: make rtl-test (rtl/rtl.mk).
@@ -16,8 +16,8 @@
 module sar_tb;
 
     localparam real T       = 6.25;    // CLKC period, ns
-    localparam int  SETTLE  = 16;      // the module's default
-    localparam int  REFRESH = 1024;
+    localparam int  SETTLE  = 2;       // the module's default
+    localparam int  REFRESH = 256;
 
     // The compare cycle (of 0..13) in which the k-th decision falls:
     // 1, 3, 5, 7 for bits 9..6, then 8..13 for bits 5..0.
@@ -224,7 +224,7 @@ module sar_tb;
         wait_ready(100, came);
         check(came, "no READY after a short EN low");
 
-        // Refresh: no hit for 1024 cycles after arming. VALID and CODE stay.
+        // Refresh: no hit for 256 cycles after arming. VALID and CODE stay.
         convert(123, 0.9);
         t_armed = $realtime - T / 2;
         @(negedge arm_n);

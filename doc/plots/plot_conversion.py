@@ -1,4 +1,4 @@
-"""Plot one conversion of petac at typical: docs/plots/conversion_tt.png.
+"""Plot one conversion of petac at typical: doc/plots/conversion_tt.png.
 
 Generated file: run `make plots`, which runs the convtime bench
 (`signoff sim signoff/petac.toml convtime --corner tt`) and then this script

@@ -1,0 +1,58 @@
+* drift: top plates floating while armed, a hit after ~1.55 us against one after ~110 ns
+* Hit A comes ~110 ns after the first READY, hit B 1.55 us after the second
+* (the refresh comes after 1.6 us); both 1.0 ns before their CLK edge. The
+* figure is the top-plate differential's drift over B's wait, in LSB at the
+* comparator, from the preset step (B 32 -> 512: 480 LSB, whole top-plate
+* capacitance). CLKC stops during most of the wait: while armed the logic
+* holds B, LATCH and RST_TOP still, so only leakage moves the plates, and
+* with CLKC running a 6 us wait cost over 12 CPU-minutes.
+.include benches/tdc_fixture.inc
+.include benches/tdc_pcode22.inc
+.param tclk=6.25n ea=189.5n eb=1889.5n
+VCLKA clk ckb pulse(0 {vdd} {ea-2*tclk} 30p 30p 3.095n {tclk} 4)
+VCLKB ckb 0 pulse(0 {vdd} {eb-2*tclk} 30p 30p 3.095n {tclk} 4)
+VHITA hit htb pulse(0 {vdd} {ea-1n} 30p 30p 5n 1 1)
+VHITB htb 0 pulse(0 {vdd} {eb-1n} 30p 30p 5n 1 1)
+VCLKC1 clkc ckc2 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk} 58)
+VCLKC2 ckc2 0 pulse(0 {vdd} {5.7n+285*tclk} 30p 30p 3.095n {tclk})
+VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
+.control
+set num_threads=1
+option method=trap
+save v(vdd) v(vd) v(xtdc.topp) v(xtdc.topn) v(xtdc.rst_top) v(xtdc.b9) v(valid) v(ready) v(code)
+tran 50p 1999.5n 0 500p
+let vh = v(vdd)[0]/2
+meas tran trd1 when v(ready)=$&vh rise=1
+meas tran trd2 when v(ready)=$&vh rise=2
+meas tran tva when v(valid)=$&vh rise=1
+meas tran tvb when v(valid)=$&vh rise=2
+meas tran tpre when v(xtdc.b9)=$&vh rise=1 from=$&tva
+let t0 = tpre - 0.5n
+let t1 = tpre + 5n
+meas tran vpre0 find v(vd) at=$&t0
+meas tran vpre1 find v(vd) at=$&t1
+let lsb = abs(vpre1 - vpre0)/480
+let ts = trd2 + 100n
+let te = 1888.3n
+meas tran vd_start find v(vd) at=$&ts
+meas tran vd_end find v(vd) at=$&te
+meas tran cm_start find v(xtdc.topp) at=$&ts
+meas tran cm_end find v(xtdc.topp) at=$&te
+let ta = tva + 1n
+let tb = tvb + 1n
+meas tran ca find v(code) at=$&ta
+meas tran cb find v(code) at=$&tb
+let drift = abs(vd_end - vd_start)/lsb
+let armed = (1888.5n - trd2)*1e6
+let lsb_mv = lsb*1e3
+let topp_drift_mv = (cm_end - cm_start)*1e3
+let dcode = cb - ca
+echo "lsb_mv = $&lsb_mv"
+echo "armed_us = $&armed"
+echo "topp_drift_mv = $&topp_drift_mv"
+echo "code_short_wait = $&ca"
+echo "code_long_wait = $&cb"
+echo "code_shift = $&dcode"
+echo "drift_lsb = $&drift"
+.endc
+.end

@@ -1,0 +1,55 @@
+* gain_fine: the LSB at PCODE 63, the highest pump code (10 ps setting)
+* Two conversions, hits 0.2 ns and 5.0 ns before a CLK edge: about 600
+* codes apart, so rounding moves the slope by 0.2% at most. The 5.0 ns hit
+* keeps the code clear of 1023 at fast_hot. lsb_ps is the time between the
+* hits over the code step.
+.include benches/tdc_fixture.inc
+.include benches/tdc_pcode63.inc
+* Stop edges at 114.5 ns and 270.75 ns, on the CLK grid that CLKC is phased to.
+* CLK gives two cycles from each stop edge, so no earlier edge can stop.
+.param tclk=6.25n tsp=156.25n te0=114.5n
+VCLK0 clk ck1 pulse(0 {vdd} {te0} 30p 30p 3.095n {tclk} 2)
+VCLK1 ck1 0 pulse(0 {vdd} {te0+tsp} 30p 30p 3.095n {tclk} 2)
+VHIT0 hit ht1 pulse(0 {vdd} {te0-0.2n} 30p 30p 5n 1 1)   ; 0.2 ns before the edge
+VHIT1 ht1 0 pulse(0 {vdd} {te0+tsp-5.0n} 30p 30p 5n 1 1)   ; 5.0 ns before the edge
+VCLKC clkc 0 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk})
+VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
+.control
+set num_threads=1
+option method=trap
+save v(vdd) v(valid) v(code)
+tran 50p 374.5n 0 500p
+let vh = v(vdd)[0]/2
+let codes = vector(2)
+let i = 0
+while i < 2
+  let k = i + 1
+  let tv = -1
+  meas tran tv when v(valid)=$&vh rise=$&k
+  if tv < 0
+    echo "ERROR: no VALID for conversion $&k"
+    quit 1
+  end
+  let tc = tv + 1n
+  let ci = -1
+  meas tran ci find v(code) at=$&tc
+  if ci < 0
+    echo "ERROR: no code after VALID $&k"
+    quit 1
+  end
+  let codes[i] = ci
+  let i = i + 1
+end
+let c0 = codes[0]
+let c1 = codes[1]
+echo "code_0n2 = $&c0"
+echo "code_5n0 = $&c1"
+* a clipped code (0 or 1023) or no step gives no figure
+if c0 < 1 or c1 > 1022 or c1 - c0 < 100
+  echo "ERROR: codes out of range or no step"
+  quit 1
+end
+let lsb = 1000*(5.0 - 0.2)/(c1 - c0)
+echo "lsb_ps = $&lsb"
+.endc
+.end

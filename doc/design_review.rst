@@ -1,0 +1,159 @@
+Design review
+=============
+
+Each case below is a fault that a review of petac found, worked through a
+concrete case: R1 to R9 from the review of the architecture before any
+circuit existed, S1 to S3 from the second review of it, and D1 to D7 from
+the review of the first whole converter. Each row gives the failing case,
+its severity, the fix (or the reason for none) and the bench or test that
+covers it. Figures name the run that made them, ``signoff sim
+signoff/petac.toml BENCH --corner C`` unless the row says otherwise; an item
+that is not built yet stands in signoff/pending.
+
+Severity: *high* breaks a row of the specification, *medium* costs margin or
+a case that the specification does not name, *low* is a limitation to state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - A transmission gate to VCM = 0.55 V is below threshold at slow_cold;
+       the top plates keep 1 to 6 LSB of the previous code.
+     - high
+     - NMOS reset switches with one bootstrapped gate for both sides, held
+       five cycles.
+     - cdac_block (reset from 0.3 V off VCM) at every corner; residue (a
+       ~900-code conversion, then a short one) at slow_cold.
+   * - R2
+     - A short-channel NMOS input pair at 0.55 V starves the comparator's
+       tail at slow_cold.
+     - high
+     - Long-channel input pair, Vgs under 0.4 V, tail above 0.15 V.
+     - comp_block at every corner (tail headroom printed); the converter
+       rows at slow_cold.
+   * - R3
+     - DAC and preamplifier settling do not fit half a 160 MHz cycle near
+       the major carries at slow_hot.
+     - high
+     - Bits 9 to 6 get two cycles each, RC-matched drivers, preamplifier
+       bandwidth at least 450 MHz at slow_hot.
+     - cdac_block (one-cycle window) at every corner; comp_bandwidth at
+       slow_hot; carries (codes across 128, 256, 512, 768 and the DAC residue
+       at each latch) at slow_hot.
+   * - R4
+     - The bin wraps at the flip-flop's recovery time and the lowest codes
+       clip to 0.
+     - high
+     - Arm flip-flop at the mid tap, stop flip-flop at the end tap; pedestal
+       word 32.
+     - wrap25 at slow_cold and fast_hot; wrap100 at fast_hot.
+   * - R5
+     - A hit in the re-arm cycle pumps into a plate still tied to VCM.
+     - medium
+     - RST_TOP low, preset one cycle later, ARM_N and READY one cycle after
+       that.
+     - rearm at slow_hot; tests/sar_tb.sv checks the order of the events.
+   * - R6
+     - The top plates float while armed and leak at fast_hot.
+     - medium
+     - Refresh (reset and preset) after 256 cycles (1.6 us) without a hit.
+       The first cut refreshed after 1024 cycles, and the top plates drifted
+       0.78 LSB in 6.2 us at fast_hot (drift, extracted pump); a refresh
+       costs ~8 cycles, about 3% of a quiet channel's time.
+     - drift at fast_hot (a hit after 1.55 us armed against one after
+       ~110 ns); tests/sar_tb.sv checks the refresh.
+   * - R7
+     - Codes are taken while the bias settles after EN or a PCODE change.
+     - medium
+     - PCODE changes only while EN is low; EN released through two
+       synchroniser stages; READY held low for a counted settling time.
+     - biasstep at slow_cold and PCODE 5; tests/sar_tb.sv toggles EN.
+   * - R8
+     - Bias-bank and diode noise moves the P source and the N sink together;
+       flicker noise is quasi-static over 20 ns.
+     - medium
+     - Mirror gates RC-filtered at about 100 kHz (petac_pump_filter); L = 1 um
+       mirror units.
+     - The model's precision row with the pump's noise term (not built yet,
+       signoff/pending).
+   * - R9
+     - About 250 whole-converter transients and 2048 unit capacitors a side
+       would run for hours.
+     - medium
+     - One cap_cmim per bit with the area and perimeter of its units; runs
+       in parallel; CLK present only around each hit outside the power bench.
+     - .ci/run prints its wall and CPU time; README.md records them.
+   * - S1
+     - The SAR loop's logic delay is in no budget.
+     - medium
+     - B and LATCH output delays and the CMP input delay from the analog
+       blocks' needs go into the flow, and the routed delays into the
+       converter benches' bridges.
+     - The OpenROAD flow (not built yet, signoff/pending).
+   * - S2
+     - After a long EN low the reset switches' bootstrap capacitor is empty,
+       so the first reset is weak.
+     - medium
+     - After the settling count RST_TOP is low for two cycles
+       (BOOST_CYCLES), then the five-cycle reset runs.
+     - coldstart at slow_cold (booster empty, plates 0.3 V off VCM);
+       tests/sar_tb.sv checks the sequence.
+   * - S3
+     - A user pairing CODE with the next raw CLK edge is a bin off for hits
+       just after an edge.
+     - medium
+     - STOP port: the stop flip-flop, buffered, with a matching dummy load on
+       the hit flip-flop.
+     - pfd_block loads STOP as the converter does.
+   * - D1
+     - A hit whose DONE reaches the logic less than ~10 ns before a refresh
+       fires STOP and is never converted.
+     - medium
+     - The logic blanks the hit input before a refresh and refreshes only
+       with no DONE in flight (with the logic bench).
+     - Not built yet (signoff/pending).
+   * - D2
+     - Reference kickback after a bit-9 step, behind a real reference
+       network, leaves ~2 LSB at the next latch.
+     - high
+     - The interface states the reference network (README.md): at most 1 ohm
+       of source resistance, 2 nF of decoupling at each pin and 1 ohm of line.
+       Every converter bench drives the references through exactly that.
+     - refsettle at slow_hot: the worst error at any latch, at most 0.1 LSB.
+   * - D3
+     - The comparator's input capacitance makes the LSB at the comparator
+       ~10% smaller than the DAC's.
+     - medium
+     - Benches take the LSB from the whole top-plate capacitance (the preset
+       step or a bit step with the comparator attached).
+     - cdac_block, comp_offset, residue, drift, coldstart.
+   * - D4
+     - The stop path's delay line follows VDD at ~0.9 ps per mV.
+     - medium
+     - The logic on its own supply pin; the delay line on a quiet rail or
+       current-starved from the bias bank.
+     - Not built yet (signoff/pending): the supply-ripple bench.
+   * - D5
+     - The pump loses current at the high PCODEs; bias_ipump misses at
+       fast_hot.
+     - high
+     - Mirrors and bias bank sized for PCODE 5 to 63.
+     - pump_block and bias_block at every corner; gain_fine (PCODE 63) and
+       gain_coarse (the 100 ps setting) at every corner.
+   * - D6
+     - Benches drive the IP from ideal sources with 30 ps edges.
+     - medium
+     - HIT, CLK and CLKC through a two-inverter driver of kit devices;
+       IBIAS from a ~20 Mohm source; the references per D2.
+     - Every converter bench (benches/tdc_fixture.inc) and pfd_block.
+   * - D7
+     - The logic's power is an estimate.
+     - medium
+     - The power row adds the logic's power from its synthesised netlist.
+     - Not built yet (signoff/pending).

@@ -1,0 +1,102 @@
+"""Merge the fingers of the pump's extracted netlist back into multi-finger devices.
+
+Magic extracts every finger of a PCell as a device of its own, which makes
+the drawn pump ~280 MOS devices against ~40 in the schematic and each
+converter conversion ~1.7x slower. Fingers in parallel (same model, gate,
+bulk and length, the same two diffusion nets in either order) are one
+device with ng fingers: their widths, junction areas and perimeters add.
+Every extracted capacitor is kept as it is. Mismatch is unchanged in
+distribution, since this kit's MOS mismatch scales with the total gate area
+just as the average of independent fingers does.
+
+    python3 layout/reduce_fingers.py EXTRACTED.spice REDUCED.spice
+"""
+
+import re
+import sys
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "": 1.0}
+NUMBER = re.compile(r"^([-+0-9.eE]+)([fpnum]?)$")
+
+
+def value(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text!r}")
+    return float(match.group(1)) * SCALE[match.group(2)]
+
+
+def reduce(lines):
+    """Return the netlist's lines with parallel MOS fingers merged."""
+    devices = {}
+    order = []
+    kept = []
+    for line in lines:
+        fields = line.split()
+        is_mos = (fields and fields[0][0] in "Xx" and len(fields) >= 6
+                  and fields[5].startswith("sg13_"))
+        if not is_mos:
+            kept.append(line.rstrip("\n"))
+            continue
+        drain, gate, source, bulk, model = fields[1:6]
+        params = dict(p.split("=", 1) for p in fields[6:])
+        for key in ("w", "l"):
+            if key not in params:
+                raise ValueError(f"device without {key}: {line.strip()}")
+        fingers = int(params.get("ng", "1"))
+        areas = {k: value(params.get(k, "0")) for k in ("ad", "as", "pd", "ps")}
+        key = (model, gate, bulk, params["l"], frozenset((drain, source)))
+        if key not in devices:
+            devices[key] = {"d": drain, "s": source, "w": 0.0, "ng": 0,
+                            "ad": 0.0, "as": 0.0, "pd": 0.0, "ps": 0.0,
+                            "extra": {k: v for k, v in params.items()
+                                      if k not in ("w", "l", "ng", "ad", "as", "pd", "ps")}}
+            order.append(key)
+        merged = devices[key]
+        flipped = drain != merged["d"]
+        merged["w"] += value(params["w"])
+        merged["ng"] += fingers
+        merged["ad"] += areas["as" if flipped else "ad"]
+        merged["as"] += areas["ad" if flipped else "as"]
+        merged["pd"] += areas["ps" if flipped else "pd"]
+        merged["ps"] += areas["pd" if flipped else "ps"]
+
+    body = []
+    for index, key in enumerate(order):
+        model, gate, bulk, length, _ = key
+        merged = devices[key]
+        extra = " ".join(f"{k}={v}" for k, v in merged["extra"].items())
+        body.append(
+            f"XM{index} {merged['d']} {gate} {merged['s']} {bulk} {model} "
+            f"w={merged['w']:.6g} l={length} ng={merged['ng']} "
+            f"ad={merged['ad']:.6g} as={merged['as']:.6g} "
+            f"pd={merged['pd']:.6g} ps={merged['ps']:.6g} {extra}".rstrip())
+
+    # the merged devices go where the first device stood, before the .ends
+    out = []
+    placed = False
+    for line in kept:
+        if not placed and line.strip().lower().startswith(".ends"):
+            out.extend(body)
+            placed = True
+        out.append(line)
+    if not placed:
+        raise ValueError("no .ends in the netlist")
+    return out, len(devices)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__)
+    with open(sys.argv[1]) as handle:
+        lines = handle.readlines()
+    out, count = reduce(lines)
+    if count == 0:
+        sys.exit("no MOS devices found: not an extracted netlist")
+    with open(sys.argv[2], "w") as handle:
+        handle.write("\n".join(out) + "\n")
+    print(f"{sys.argv[2]}: {count} MOS devices")
+
+
+if __name__ == "__main__":
+    main()

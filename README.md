@@ -28,89 +28,70 @@ Experiments* (section 3.1) to SG13G2.
 
 ## Results
 
-Status: the whole converter works at transistor level (schematic blocks,
-the pump not yet drawn) with the SAR logic in d_cosim. The four transistor
-rows of the specification are met at every corner on the schematic; the
-model, logic-bench and flow rows are not built yet (signoff/pending). The
-verdict of `signoff run signoff/petac.toml` is **SIGNOFF OPEN**: not signed
-off.
+RESULTS_PLACEHOLDER
 
-The table below is signoff's spec/table.md from the CI run of commit
-40c2a4e (`bash .ci/run` in a fresh clone, CI=true, empty HOME, 8 cores,
-2026-12-21). The first rows are the specification's; the rows from "U stays
-low" on are the project's own (block benches and the design review's tests,
-at typical in this issue). "Met on the schematic" means the blocks are
-simulated from their SPICE netlists: the specification asks for the pump
-extracted, which comes with its layout.
+![One conversion at tt](doc/plots/conversion_tt.png)
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| smallest code step between inputs of 0, 50, 100, 150 and 200 ps: codes rise strictly | at least 1 | 2 | LSB | tt sample 1 | 2 | 2 | met on the schematic |
-| LSB before trim at the nominal pump code: within 20% of 25 ps | at least 20, at most 30 | 21.389 | ps | fast_hot | 21.389 | 27.326 | met on the schematic |
-| from the stop edge to a valid code, with the converter reset and armed again | at most 200 | 144.36 | ns | tt | 144.36 | 144.36 | met on the schematic |
-| every supply and reference at 5 MS/s | at most 800 | 590.34 | uW | tt | 590.34 | 590.34 | met on the schematic |
-| largest \|DNL\| after gain trim over 0.5 to 20 ns | at most 0.5 |  | LSB |  |  |  | not measured |
-| single-shot RMS error, quantization included, worst over 0.5 to 20 ns | at most 15 |  | ps |  |  |  | not measured |
-| largest \|model code - transistor code\| over sixteen intervals | at most 2 |  | LSB |  |  |  | not measured |
-| LSB at the highest pump code | at most 10 |  | ps |  |  |  | not measured (stretch) |
-| single-shot RMS error at the 10 ps setting | at most 8 |  | ps |  |  |  | not measured (stretch) |
-| largest \|INL\| after gain and offset trim over 0.5 to 20 ns | at most 1 |  | LSB |  |  |  | not measured (stretch) |
-| self-checking bench of the SAR logic against the model | at most 0 |  |  |  |  |  | not measured |
-| conversions that the logic bench checked | at least 1024 |  |  |  |  |  | not measured |
-| outputs unknown after reset in Icarus | at most 0 |  |  |  |  |  | not measured |
-| violations after the stock OpenROAD flow's detailed route | at most 0 |  |  |  |  |  | not measured |
-| worst setup and hold slack at the slow corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| worst setup and hold slack at the fast corner, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| codes at 0-200 ps in 50 ps steps rise strictly, at the slow and fast corners | at least 1 | 1 | LSB | slow_hot | 1 | 2 | met on the schematic |
-| U stays low (share of VDD/2) when a second hit comes after the conversion's stop | at most 0.1 | 0.0001044 |  | tt | 0.0001044 | 0.0001044 | met on the schematic |
-| turn-on overlap T_on of U and D: the plan's 0.25 ns, at most 20% short of it | at least 200, at most 400 | 232.56 | ps | tt | 232.56 | 232.56 | met on the schematic |
-| P source at the top of the plate range, ideal 22 uA in (4x mirror) | at least 80, at most 96 | 88.909 | uA | tt | 88.909 | 88.909 | met on the schematic |
-| P sink at the bottom of the plate range, ideal 22 uA in (4x mirror) | at least 80, at most 96 | 88.059 | uA | tt | 88.059 | 88.059 | met on the schematic |
-| IPUMP at PCODE 22 from 10 uA, within 5% (plan: mirrors and DAC +-5%) | at least 20.9, at most 23.1 | 22.778 | uA | tt | 22.778 | 22.778 | met on the schematic |
-| top plates after the bootstrapped reset from 0.3 V off VCM | at least -0.25, at most 0.25 | -4.4925e-09 | LSB | tt | -4.4925e-09 | -4.4925e-09 | met on the schematic |
-| bit 6 cleared and bit 5 set: error 2.8 ns after the step | at least -0.25, at most 0.25 | 0.0001501 | LSB | tt | 0.0001501 | 0.0001501 | met on the schematic |
-| right decision at +-0.33 mV (0.5 LSB) after the opposite decision | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| right decision at 0.33 mV after an 85 mV step of the other sign | at least 1 | 1 |  | tt | 1 | 1 | met on the schematic |
-| preamplifier bandwidth (plan: at least 450 MHz at slow_hot) | at least 450 | 685.15 | MHz | tt | 685.15 | 685.15 | met on the schematic |
-| the logic in d_cosim converges on its target code with model analog blocks | at least 0, at most 0 | 0 |  | tt | 0 | 0 | met |
-| review R4: no code 0 across the wrap of the bin, PCODE 22 | at least 1 | 68 |  | tt | 68 | 68 | met on the schematic |
-| review R4: one clean step of one bin across the wrap, PCODE 22 | at least 0.9, at most 1.1 | 1.0024 |  | tt | 1.0024 | 1.0024 | met on the schematic |
-| review R4: no code 0 across the wrap of the bin, PCODE 5 | at least 1 | 45 |  | tt | 45 | 45 | met on the schematic |
-| review R4: one clean step of one bin across the wrap, PCODE 5 | at least 0.9, at most 1.1 | 0.99482 |  | tt | 0.99482 | 0.99482 | met on the schematic |
-| review R1: top plates at the end of the reset after a ~900-code conversion | at most 0.25 | 1.904e-07 | LSB | tt | 1.904e-07 | 1.904e-07 | met on the schematic |
-| review R1: a short conversion's code after a long one, against before it | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-| review R5: a hit just before READY is ignored, one just after converts right | at least -1, at most 1 | 0 | LSB | tt | 0 | 0 | met on the schematic |
-
-The transistor rows at each corner (same run; the deadzone row's samples are
-mismatch samples at typical; no_dead_zone_corners holds the same figure at
-the other corners):
-
-| figure | tt | slow_cold | slow_hot | fast_hot |
-|---|---|---|---|---|
-| deadzone.min_step_lsb (at least 1) | 2 (5 samples) | 2 | 1 | 2 |
-| gain.lsb_ps (20 to 30) | 24.2 | 27.3 | 26.9 | 21.4 |
-| convtime.stop_to_ready_ns (at most 200) | 144.4 | 144.4 | 144.4 | 144.4 |
-| power.total_uw (at most 800, tt) | 590 | | | |
-
-At slow_hot the 50 ps input steps are 1.86 LSB, so a step of 1 LSB is the
-quantisation's lower case, not a dead zone; the pump's charge per 50 ps
-(deadzone's min_step_mv, 1.14-1.27 mV over the corners and samples) shows
-the analog step. The SAR logic runs in d_cosim and draws no current: the
-power row counts the analog blocks, every supply and every reference; with
-the plan's 50 uW estimate for the logic it is 640 uW.
-
-![One conversion at tt](docs/plots/conversion_tt.png)
-
-The plot (docs/plots/conversion_tt.png, made by `make plots` from the
+The plot (doc/plots/conversion_tt.png, made by `make plots` from the
 convtime bench at tt) shows a hit 1.0 ns before a CLK edge: U from the hit,
 the overlap with D at the stop, the top plates stepping and converging under
 ten comparator decisions, VALID as the reset starts, RST_TOP, the preset and
 READY.
 
+## The drawn pump
+
+![The pump's layout](doc/plots/pump_layout.png)
+
+The pump core (mirrors, cascodes, steering switches and their drivers) is
+drawn by layout/petac_pump.py from the kit's PCells and wired with gdstk;
+its gate filters stay a schematic block beside it (petac_pump_filter). It
+takes PUMP_AREA um2. The four P-source units and the four N-source units
+are interleaved in one row in common-centroid order with dummies at both
+ends, the sink units likewise, and the U and D switch paths are mirror
+images. `signoff run signoff/petac_pump.toml` checks DRC, LVS, extraction
+and the pump_current row at every corner, and a planted layout fault
+(tests/faults/pump_swapped_unit.patch). The plot is made by `make
+layout-plot` from the GDS.
+
+The converter benches simulate Magic's extraction with the fingers merged
+back into multi-finger devices (`make pump-netlist`, layout/reduce_fingers.py):
+Magic extracts every finger as a device of its own, which made each
+conversion 1.7 times slower, and merging parallel fingers leaves the
+currents and every extracted capacitor as they are.
+
+## Interface
+
+| pin | direction | what |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V; the analog blocks (the SAR logic runs in d_cosim and draws none yet) |
+| VREFP, VREFN | reference | 0.725 V and 0.375 V (Vr = 0.35 V); each from a source of at most 1 ohm, decoupled by at least 2 nF at the pin, with at most 1 ohm of line between the capacitor and the pin |
+| VCM | reference | 0.55 V; from a source of at most 10 ohm, decoupled by at least 500 pF at the pin |
+| IBIAS | current in | 10 uA into the pin from a source of at least ~20 Mohm (a cascoded mirror) |
+| HIT | in | the hit; its rising edge starts the interval |
+| CLK | in | 160 MHz counter clock; the first delayed edge whose mid tap saw the hit stops the interval |
+| CLKC | in | 160 MHz conversion clock for the logic, a fixed phase from CLK (the benches use 3.7 ns) |
+| EN | in | high arms the converter; low holds the logic in reset |
+| PCODE[5:0] | in | pump current code, IPUMP = PCODE x 1 uA; change only while EN is low |
+| CODE[9:0] | out | the code, 0 for the shortest interval; 1023 is overflow |
+| VALID | out | CODE is valid (rises as the reset after a conversion starts) |
+| READY | out | armed: the next hit is taken |
+| STOP | out | the stop flip-flop, buffered: CODE is measured to this delayed CLK edge |
+
+PCODE sets the LSB: 22 is the nominal 25 ps code (used at every corner for
+"before trim"), 63 gives the finest LSB and PCODE_COARSE the 100 ps setting.
+The references must settle inside each decision, since the SAR has no
+redundancy: a bit-9 step draws ~1.4 pC from VREFP and returns as much to
+VREFN, and the refsettle bench holds the error at every latch to 0.1 LSB
+through exactly the network above. The benches model it as an ideal source
+behind the stated resistance, the decoupling capacitor and 1 ohm of line
+(benches/tdc_fixture.inc), and feed HIT, CLK and CLKC through a two-inverter
+driver of kit devices (benches/drivers.inc).
+
 ## Using it
 
-    make          # builds the SAR logic, runs a conversion sweep at tt: each interval's code and the LSB
-    make test     # builds everything from source, runs the logic's own test and `signoff run` on each configuration in signoff/
+    make          # builds the SAR logic, runs the gain bench at tt: two codes and the LSB
+    make test     # builds everything from source, draws and extracts the pump, runs the logic's own test and `signoff run` on each configuration in signoff/
+    make crossings  # each block's bench at the crossing corners (outside CI; doc/crossings.md)
 
 CI runs `.ci/run`, which installs what is missing and calls `make test`.
 
@@ -124,23 +105,16 @@ failed is on the list of open items, `signoff/pending`, which CI prints.
 
 | folder | what |
 |---|---|
-| cells/ | one block a file, hand-written SPICE: petac_pfd, petac_pump, petac_cdac, petac_comp, petac_bias; petac_sar (the logic's d_cosim wrapper) and petac_tdc (the converter) |
+| cells/ | one block a file, hand-written SPICE: petac_pfd, petac_pump, petac_pump_filter, petac_cdac, petac_comp, petac_bias; petac_sar (the logic's d_cosim wrapper) and petac_tdc (the converter) |
 | rtl/ | petac_sar.sv, the SAR control, and its d_cosim wrapper; rtl/README.md has its timing |
-| benches/ | plain ngspice decks: the specification's rows (deadzone, gain, convtime, power), the review's tests (wrap25, wrap100, residue, rearm) and a bench for each block |
+| layout/ | the pump's gdstk script, the finger merge for its extraction, the layout plot |
+| benches/ | plain ngspice decks: the specification's rows (deadzone, gain, convtime, power), the review's tests and a bench for each block |
 | sizing/ | gm/ID, threshold, fT and delay sweeps in ngspice, and their generated tables |
-| signoff/ | petac.toml (the configuration), petac.limits.toml (the locked limits, an equal copy), pending (open items) |
+| signoff/ | petac.toml (the converter), petac_pump.toml (the drawn pump), the locked limits (equal copies), pending (open items) |
+| crossings/ | the crossing corners' configuration, for `make crossings` |
 | tests/ | the logic's own testbench, planted faults (tests/faults/) |
-| docs/ | failures.md (each design failure, cause and fix), review.md (the design review's findings and their tests) |
+| doc/ | operation.md (how it works), design_review.rst (the review table), crossings.md, failures.md (each design failure, cause and fix), plots/ |
 
 ## Run times
 
-- One conversion takes about 60 s of ngspice on one core at tt: the
-  deadzone bench (five conversions, 1000 ns simulated) took 325 s and the
-  convtime bench (one conversion after the ~200 ns start-up, 370 ns) 73 s,
-  each `signoff sim ... --corner tt --samples 0` on an otherwise idle
-  8-core machine. Trapezoidal integration, KLU, a 500 ps maximum step and CLK
-  present only around each hit (docs/failures.md) brought this down from
-  13.7 minutes for one conversion.
-- CI (`bash .ci/run` in a fresh clone, 8 cores): 1604 s wall, of which
-  `signoff run` took 871 s for the rows and 731 s for the two planted faults.
-  On a 2-core machine expect about three times as long.
+TIMES_PLACEHOLDER

@@ -24,12 +24,13 @@ enable that changes on the falling edge.
 | reset (RST_TOP high, ARM_N low, B = 32) | 5 | 31.25 |
 | release (RST_TOP low, B = 32), then preset (B = 512) | 1 + 1 | 12.5 |
 | DONE to READY | 22.5 to 23.5 | 140.6 to 146.9 |
-| EN high to READY: two stages, SETTLE_CYCLES falling edges, boost 2, reset 5, release 1, preset 1 | SETTLE_CYCLES + 9.5 to + 10.5 | 159 to 166 at the default 16 |
-| armed with no DONE, then refresh | 1024 | 6400 |
+| EN high to READY: two stages, SETTLE_CYCLES falling edges, boost 2, reset 5, release 1, preset 1 | SETTLE_CYCLES + 9.5 to + 10.5 | 72 to 78 at the default 2 |
+| armed with no DONE, then refresh | 256 | 1600 |
 
 The bridges add about 45 ps to each of these (10 ps in, 10 ps in d_cosim,
-25 ps ramp out). SETTLE_CYCLES = 16 is a placeholder until the bias-step bench
-sizes it (design review R7).
+25 ps ramp out). The bias does not settle in SETTLE_CYCLES: it runs while EN
+is low, and after power-up or a PCODE change EN must stay low for t_PCODE,
+60 us (the biasstep bench at slow_cold, design review R7).
 
 ## Running it in ngspice (d_cosim with Icarus)
 
@@ -65,7 +66,7 @@ sizes it (design review R7).
 `make rtl-test` runs `tests/sar_tb.sv` in Icarus (targets 0, 1, 33, 300,
 511-513, 682, 1023, beyond full scale, six random codes; EN dropped in
 mid-conversion and for under a cycle; a hit during the reset; the refresh
-after 1024 idle cycles); its last line is `N passed, N failed`.
+after 256 idle cycles); its last line is `N passed, N failed`.
 
 Icarus 13's `$isunknown` returns 1 on a concatenation of known values; the
 bench tests for unknown outputs with a reduction XOR (`^{...} !== 1'bx`).

@@ -1,0 +1,112 @@
+# How petac works
+
+petac measures the time from a HIT rising edge to the next 160 MHz CLK edge.
+A charge pump puts a charge proportional to that interval straight onto the
+top plates of a differential capacitor DAC, and a 10-bit SAR then finds the
+DAC word that cancels it. The word is CODE. There is no sampling capacitor
+of its own, so the pump current and the DAC's unit capacitor alone set the
+LSB: T_LSB = Vr Cu / I, with Vr = VREFP - VREFN and I each pump output's
+current (4 x PCODE x 1 uA).
+
+This note walks through the blocks in signal order. Sizes and their reasons
+are in the netlists, beside the devices.
+
+## Phase-frequency detector (petac_pfd)
+
+HIT clocks a hit flip-flop. CLK is buffered and runs down a delay line with a
+mid tap (t_d/2) and an end tap (t_d). The mid tap clocks an arm flip-flop that
+samples the hit flip-flop, and the end tap clocks a stop flip-flop that
+samples the arm flip-flop. The stop is therefore the first delayed CLK edge
+whose mid tap saw the hit, so the shortest interval is set by the delay line
+and not by a flip-flop's recovery time, and a metastable arm flip-flop has
+the mid-to-end gap to resolve.
+
+U is hit AND NOT DONE, D is stop AND NOT DONE. DONE is hit AND stop, delayed
+by the turn-on time T_on and held in a set-reset latch. U and D overlap for
+T_on after the stop edge, so the pump's switches are fully on before either
+path turns off, which removes the dead zone. The overlap's up and down
+charges cancel, so T_on does not enter the gain.
+
+No flip-flop is cleared by DONE. Later HIT and CLK edges do nothing until the
+logic drops ARM_N and re-arms the detector. STOP is the stop flip-flop's
+output, buffered, so that a user can take the coarse counter at the same
+delayed edge that CODE is measured to; the hit flip-flop carries a matching
+dummy load.
+
+## Charge pump (petac_pump)
+
+IPUMP from the bias bank is sunk by a cascoded NMOS diode, which mirrors 1:4
+into the P and N sinks and, through a PMOS diode branch, into the P and N
+sources. Each of the four output currents always flows, and a switch pair
+steers it either to its top plate or to VCM, so the current sources never
+collapse between conversions.
+
+| phase | P side (OUTP) | N side (OUTN) |
+|---|---|---|
+| U (the interval) | P source in | N sink out |
+| D (the overlap) | P sink out | N source in |
+
+The mirror gates reach the output devices through RC filters with a pole at
+about 100 kHz, because noise of the bias bank and of the diodes moves the P
+source and the N sink together and adds coherently on the differential
+charge. The mirror units are L = 1 um for flicker noise and matching, and
+every unit is its own instance so that each has its own mismatch draw.
+
+## Capacitor DAC (petac_cdac)
+
+Each side has bits 0 to 9 of 2^k unit capacitors (2.0 x 2.0 um cap_cmim,
+about 6.3 fF) and one dummy unit: 1024 units a side. A bit at 1 moves its
+bottom plates from VREFP to VREFN on the P side and from VREFN to VREFP on
+the N side. In the netlist each bit is one cap_cmim with the area and the
+perimeter of its 2^k units, which gives the exact nominal value and, in this
+kit's model, the mismatch of 2^k independent units.
+
+The bottom-plate drivers are inverters between the VREFN and VREFP rails
+with full-swing gates. Bits 9 to 7 scale with their capacitance and settle
+over their two cycles; bits 6 to 0 are 2.5 times stronger, because bit 6's
+clearing step and bit 5's own step both fall into bit 5's single cycle.
+
+The reset switches to VCM are NMOS devices with a bootstrapped gate, one
+bootstrap for both sides, so both switches open at the same instant and
+their charge injection is common mode. A transmission gate at VCM = 0.55 V
+would be below threshold at the slow, cold corner. The bootstrap capacitor
+charges only while RST_TOP is low, which is why the logic holds RST_TOP low
+for two cycles after a long EN low before the first reset.
+
+## Comparator (petac_comp)
+
+A cascoded NMOS-input preamplifier with resistor loads drives a StrongARM
+latch and a NOR set-reset latch. Q is 1 when INP is above INN at the rising
+edge of LATCH; while LATCH is low the StrongARM resets and the SR latch holds
+Q. The input pair is long-channel so that its Vgs stays low at VCM and its
+tail keeps headroom at the slow, cold corner. The preamplifier also keeps
+the latch's kickback off the top plates. Its input capacitance adds to the
+top plates, so the LSB at the comparator is 2 Vr Cu / Ct with Ct the whole
+top-plate capacitance (about 0.60 mV at typical), not the DAC's alone.
+
+## Bias bank (petac_bias)
+
+The 10 uA IBIAS is sunk by a self-cascoded NMOS pair and copied into a PMOS
+reference of ten 1 uA units, which feeds a binary current DAC (1, 2, 4 ... 32
+units) switched by PCODE[5:0]: IPUMP = PCODE x 1 uA. Two 10 uA diodes make
+the pump's cascode gates VCASN and VCASP, and a separate 10 uA diode makes
+VBNC, the comparator's tail reference. PCODE may change only while EN is
+low.
+
+## SAR logic (rtl/petac_sar.sv)
+
+The logic runs as RTL in ngspice's d_cosim between bridges; its timing is in
+rtl/README.md. After EN rises it waits for the bias, recharges the reset
+switches' boosters, resets the top plates to VCM with the DAC at the
+pedestal word 32, releases the reset, presets the word to 512 and then arms
+the detector with READY. DONE passes two synchroniser stages, fourteen
+compare cycles decide the ten bits (bits 9 to 6 two cycles each), and the
+code is latched with VALID as the next reset starts. With no hit for 256
+cycles the logic resets and presets again, because the top plates float
+while armed and leak at the fast, hot corner.
+
+## Bench sources
+
+The benches feed HIT, CLK and CLKC through a two-inverter driver of kit
+devices from its own rail, IBIAS from a current source of ~20 Mohm, and the
+references through the network that README.md's interface table states.
