@@ -1,62 +1,126 @@
-* comp_offset: petac_comp input-referred offset from a slow input ramp (for mismatch samples, run by hand)
+* comp_offset: petac_comp input-referred offset in comparator LSB, for mismatch samples
 *
-* Same top-plate model and VBNC as comp_block: 6.7 pF top plates driven at
-* their far plates, DC at VCM through 10 Mohm; VBNC from 10 uA into an NMOS
-* diode w=4u l=1u. LATCH at 160 MHz. The far-plate differential jumps to
-* -span and ramps to +span over ncyc decisions, then back; the offset is the
-* mean of the top-plate inputs at the first decision with Q = 1 on the way
-* up and the first with Q = 0 on the way down. Run with the mismatch models
-* and a seed per sample.
+* The comparator on the converter's top plates as in comp_block (petac_cdac
+* at word 0, the idle pump and the bias bank at PCODE 22, 0.5 pF bench
+* capacitors to the far-plate sources, 10 Mohm to VCM), with the LSB at the
+* comparator measured as there by two .ac runs.
+* The offset is found by bisection over +-8 LSB in eight short runs: each
+* steps the input from zero 2.8 ns before one LATCH rise (a one-cycle bit's
+* settling time) and reads Q. The offset is the midpoint of the last bracket
+* (within 1/32 LSB), as the top-plate differential at the LATCH edge.
 
-.param vcm=0.55 tp=6.25n tf0=9.375n span=2.65m ncyc=40
+.include benches/tdc_pcode22.inc
+.param vcm=0.55 vrp=0.725 vrn=0.375
 
 VDD vdd 0 {vdd}
-IBN 0 vbnc 10u
-XMB vbnc vbnc 0 0 sg13_lv_nmos w=4u l=1u ng=1
-VL latch 0 pulse(0 {vdd} 6.25n 50p 50p 3.075n 6.25n)
-VP bp 0 pwl(0 {vcm} {tf0} {vcm} {tf0+0.1n} {vcm-span} {tf0+ncyc*tp} {vcm+span} {tf0+2*ncyc*tp} {vcm-span})
-VN bn 0 pwl(0 {vcm} {tf0} {vcm} {tf0+0.1n} {vcm+span} {tf0+ncyc*tp} {vcm-span} {tf0+2*ncyc*tp} {vcm+span})
-VCMS vcmn 0 {vcm}
-CTP bp inp 6.7p
-CTN bn inn 6.7p
-RDP inp vcmn 10meg
-RDN inn vcmn 10meg
+VVCM vcm 0 {vcm}
+VRP vrefp 0 dc {vrp} ac 0
+VRN vrefn 0 dc {vrn} ac 0
+IB vdd ibias 10u
+RIB vdd ibias 20Meg
+CIB ibias 0 0.5p
+XBIAS vdd 0 ibias p5 p4 p3 p2 p1 p0 ipump vcasp vcasn vbnc petac_bias
+XPUMP vdd 0 ipump vcasp vcasn 0 0 inp inn vcm ng pd pg petac_pump
+XPF vdd 0 ipump ng pd pg petac_pump_filter
+XDAC vdd 0 inp inn vcm vrefp vrefn 0 0 0 0 0 0 0 0 0 0 0 petac_cdac
+
+VL latch 0 pulse(0 {vdd} 3.0n 50p 50p 3.075n 6.25n)
+VP bp 0 dc {vcm} ac 0.5 pulse({vcm} {vcm} 0.2n 100p 100p 10n 20n)
+VN bn 0 dc {vcm} ac -0.5 pulse({vcm} {vcm} 0.2n 100p 100p 10n 20n)
+XCSP bp inp cap_cmim w=18u l=18u
+XCSN bn inn cap_cmim w=18u l=18u
+RDP inp vcm 10meg
+RDN inn vcm 10meg
+
 XD vdd 0 inp inn latch vbnc q petac_comp
 CQ q 0 5f
 .ic v(xd.qi)=0
 
 .control
 set num_threads=1
-save v(vdd) v(inp) v(inn) v(q)
-tran 10p 515n 0 20p
-let vdiff = v(inp)-v(inn)
-let vh = 0.5*vecmax(v(vdd))
-* first decision of the ramp: k=1 (LATCH rise at 12.5 ns); up ramp k=1..40, down k=41..80
-let tup = -1
-meas tran tup when v(q)=vh rise=1 td=9.4n > /dev/null
-let tdn = -1
-meas tran tdn when v(q)=vh fall=1 td=259.4n > /dev/null
 set nerr = 0
-if tup lt 0 or tdn lt 0
-  echo "ERROR: Q did not flip on the ramp (offset beyond the span?)"
+
+op
+let vr = v(vrefp) - v(vrefn)
+let vc = v(vcm)
+set vrs = $&vr
+set vcs = $&vc
+
+* ---- LSB at the comparator
+ac lin 2 1meg 2meg
+let vfa = mean(mag(v(inp)-v(inn)))
+set vfas = $&vfa
+alter @vp[acmag] = 0
+alter @vn[acmag] = 0
+alter @vrp[acmag] = 0.5
+alter @vrn[acmag] = 0.5
+alter @vrn[acphase] = 180
+ac lin 2 1meg 2meg
+let vra = mean(mag(v(inp)-v(inn)))
+let vfa = $vfas
+let lsb = 2*$vrs*vra/(1022*(1 - vfa))
+let fl = lsb/vfa
+set lsbs = $&lsb
+set fls = $&fl
+let lsbm = lsb*1e3
+echo "lsb_mv = $&lsbm"
+
+* ---- bisection (each run makes a new plot: the state is kept in variables)
+save v(vdd) v(q) v(inp) v(inn)
+set lo = -8
+set hi = 8
+set vlo = 0
+set vhi = 0
+set n0 = 0
+set n1 = 0
+set i = 0
+while $i lt 8
+  let x = ($lo + $hi)/2
+  let vpa = $vcs + x*$fls/2
+  let vna = $vcs - x*$fls/2
+  alter @vp[pulse] = [ $vcs $&vpa 0.2n 100p 100p 10n 20n ]
+  alter @vn[pulse] = [ $vcs $&vna 0.2n 100p 100p 10n 20n ]
+  tran 10p 4.5n 0 20p
+  let x = ($lo + $hi)/2
+  let vh = 0.5*vecmax(v(vdd))
+  let qs = -9
+  meas tran qs find v(q) at=4.4n > /dev/null
+  let vk = -9
+  meas tran vk find v(inp) at=3.025n > /dev/null
+  let vm = -9
+  meas tran vm find v(inn) at=3.025n > /dev/null
+  if qs lt -1 or vk lt -1 or vm lt -1
+    echo "ERROR: measure failed in step $i"
+    set nerr = 1
+  end
+  let vd = vk - vm
+  if qs gt vh
+    set hi = $&x
+    set vhi = $&vd
+    let nn = $n1 + 1
+    set n1 = $&nn
+  else
+    set lo = $&x
+    set vlo = $&vd
+    let nn = $n0 + 1
+    set n0 = $&nn
+  end
+  let vdl = vd/$lsbs
+  echo "step $i: input $&x LSB ($&vdl measured), Q $&qs V"
+  let ni = $i + 1
+  set i = $&ni
+end
+if $n0 eq 0 or $n1 eq 0
+  echo "ERROR: Q never changed: offset beyond +-8 LSB"
   set nerr = 1
 end
-let ku = floor((tup - 6.25e-9)/6.25e-9)
-let kd = floor((tdn - 6.25e-9)/6.25e-9)
-if ku lt 2 or kd lt 42
-  echo "ERROR: Q flipped at the first decision of a ramp: offset beyond the span"
-  set nerr = 1
+let vos = ($vlo + $vhi)/2
+let osl = vos/$lsbs
+let osm = vos*1e3
+if $nerr eq 0
+  echo "offset_mv = $&osm"
+  echo "offset_lsb = $&osl"
 end
-let tku = 6.25e-9 + ku*6.25e-9
-let tkd = 6.25e-9 + kd*6.25e-9
-let vup = 0
-meas tran vup find vdiff at=$&tku > /dev/null
-let vdn = 0
-meas tran vdn find vdiff at=$&tkd > /dev/null
-let vos = (vup + vdn)/2*1e3
-let hys = (vup - vdn)*1e3
-echo "offset_mv = $&vos"
-echo "hysteresis_mv = $&hys"
 echo "errors = $nerr"
 .endc
 .end

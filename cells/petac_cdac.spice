@@ -1,7 +1,4 @@
-* petac_cdac: two binary cap_cmim arrays with bottom-plate drivers and
-* bootstrapped NMOS reset switches to VCM (plan: architecture, section 4
-* petac_cdac; review R1, R3, R9).
-*
+* petac_cdac: two binary cap_cmim arrays, bottom-plate drivers, bootstrapped reset to VCM
 * Each side: bits k = 0..9 of 2^k units Cu (2.0 x 2.0 um, ~6.3 fF) plus one
 * dummy unit, 1024 Cu. A bit at 1 moves its bottom plates from VREFP to
 * VREFN on the P side and from VREFN to VREFP on the N side. The top plates

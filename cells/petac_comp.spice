@@ -5,7 +5,7 @@
 * SR latch holds Q.
 * VBNC: gate-drain node of the bias bank's NMOS diode (w=4u l=1u, 10 uA at
 * every corner); the mirrors here use the same L=1u, ratios by width.
-* Figures quoted below are from benches/comp_block.sp and hand runs of
+* Figures quoted below are from comp_block and comp_noise runs and hand runs of
 * operating points, .ac and .noise at tt, slow_hot and slow_cold.
 .subckt petac_comp VDD VSS INP INN LATCH VBNC Q
 

@@ -238,3 +238,53 @@ said otherwise.
 - Fix: the refresh comes after 256 cycles (1.6 us): 0.18 LSB after 1.55 us
   armed, and the same code as after a short wait (drift, fast_hot). A
   refresh takes about 8 cycles, about 3% of a quiet channel's time.
+
+## Block benches took the LSB from the DAC alone (review D3)
+- Seen: cdac_block read 0.666 mV as the LSB and the comparator benches used
+  0.33 mV as half an LSB.
+- Cause: the comparator's input pair and the pump were not on the plates.
+- Fix: the benches sit on the real top plates and measure the LSB (.ac in
+  the comparator benches, bit 5's step in cdac_block, the preset step in the
+  converter benches): 0.593-0.610 mV over the corners. The LSB at slow_cold
+  is 0.608 mV, not the 0.56 mV first estimated, because Cu grows with the
+  whole array at the wcs capacitor corner.
+
+## comp_block: 1 Gohm left the plates 0.10-0.15 V high at the hot corners
+- Seen: plates at 0.649 V (slow_hot) and 0.704 V (fast_hot) with the input
+  pair's Vds down to 0.126 V (comp_block).
+- Cause: ~100-150 pA of plate leakage into the bench's DC path.
+- Fix: 10 Mohm to VCM (a 1.5 mV shift, tau 78 us).
+
+## cdac_block: one-cycle settling read 0.22 LSB at slow_hot
+- Seen: once the comparator was on the plates, with the plates 255 LSB from
+  the threshold.
+- Cause: the comparator's input charge shifts as the latch fires and
+  recovers slowly there, and the reference network's tail adds to it.
+- Fix: reset word 288, so each step ends at the threshold, and the settled
+  values taken with LATCH low. Now at most 0.049 LSB.
+
+## carries: the residue at the first decision read 0.46 LSB
+- Seen: the residue against the value 3 ns later at a word that had stood
+  since the preset (carries, slow_hot).
+- Cause: while LATCH is high the plates move by about 0.12% of vd (the
+  comparator's charge), far from the threshold.
+- Fix: the row takes decisions within 16 LSB of the threshold; all 80 are
+  still printed. The code probe read 509.99999 once, so the code is rounded
+  before bit 0 is taken.
+
+## comp_noise: the StrongARM's static balance point is no noise bias point
+- Seen: 2.6 mV at tt, with X and Y at 0.1 V (input pair in triode) and a
+  gain of 0.21 from the plates.
+- Fix: a replica of the latch's input pair at its integration bias.
+
+## Comparator noise over 0.25 LSB at the hot corners
+- Seen: 0.285 LSB at slow_hot and 0.326 at fast_hot (comp_noise, an
+  estimate from .noise), 0.198 at slow_cold where the budget is stated.
+- Attempts (comp_noise and comp_block at four corners, all decisions right;
+  tt / slow_cold / slow_hot / fast_hot): (1) bandwidth capacitor 7.6 to
+  10.9 fF: 0.233 / 0.186 / 0.267 / 0.308 LSB; (2) tail 12 to 15 fingers
+  (+30 uA), loads 45 to 36 um, capacitor 16.4 fF: 0.227 / 0.179 / 0.260 /
+  0.303; (3) as (2) with 19.5 fF: 0.218 / 0.172 / 0.249 / 0.291, with 1%
+  bandwidth margin left at slow_cold.
+- Not fixed: fast_hot needs more preamplifier gain per noise than this
+  topology gives within the power budget. The row stays in signoff/pending.
