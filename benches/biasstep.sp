@@ -2,7 +2,8 @@
 * Copies of the bias bank and the pump, each with the pump's U on (P source
 * into OUTP, N sink out of OUTN, both held at VCM as the reset top plates
 * are), PCODE changed at 1 us:
-*   A  4 -> 5      B  6 -> 5      E  63 -> 5      F  5 -> 63
+*   E  63 -> 5      F  5 -> 63      (the largest steps: 4 -> 5 took 32 us
+*   and 63 -> 5 49 us at slow_cold, so the small steps are left out)
 *   C  5 throughout, G  63 throughout: the final currents at every point
 *   D  5, its supply ramped from 0 at 1 us (power-up)
 * The charging current is the source plus the sink. It is settled when it
@@ -41,10 +42,6 @@ XF VS 0 IPUMP NG PD PG petac_pump_filter
 .ends biasstep_cell
 
 * ammeters on the outputs
-VAP oap vcm 0
-VAN oan vcm 0
-VBP obp vcm 0
-VBN obn vcm 0
 VCP ocp vcm 0
 VCN ocn vcm 0
 VDP odp vcm 0
@@ -56,8 +53,6 @@ VFN ofn vcm 0
 VGP ogp vcm 0
 VGN ogn vcm 0
 *                     P5 P4 P3 P2 P1 P0
-XA vdd vcm            lo lo lo hi lo pr   oap oan biasstep_cell
-XB vdd vcm            lo lo lo hi pf pr   obp obn biasstep_cell
 XC vdd vcm            lo lo lo hi lo hi   ocp ocn biasstep_cell
 XD vddp vcm           lo lo lo vddp lo vddp odp odn biasstep_cell
 XE vdd vcm            pf pf pf hi pf hi   oep oen biasstep_cell
@@ -66,9 +61,9 @@ XG vdd vcm            hi hi hi hi hi hi   ogp ogn biasstep_cell
 
 .control
 set num_threads=1
-save vap#branch van#branch vbp#branch vbn#branch vcp#branch vcn#branch vdp#branch vdn#branch
+save vcp#branch vcn#branch vdp#branch vdn#branch
 + vep#branch ven#branch vfp#branch vfn#branch vgp#branch vgn#branch
-tran 5n 80u 0 20n
+tran 5n 70u 0 20n
 let tol = 2.5e-4
 let i5 = vcp#branch - vcn#branch
 let i63 = vgp#branch - vgn#branch
@@ -76,14 +71,12 @@ if mean(i5) < 30u or mean(i63) < 400u
   echo "ERROR: the final copies carry too little current"
   quit 1
 end
-let ea = abs((vap#branch - van#branch)/i5 - 1)
-let eb = abs((vbp#branch - vbn#branch)/i5 - 1)
 let ee = abs((vep#branch - ven#branch)/i5 - 1)
 let ef = abs((vfp#branch - vfn#branch)/i63 - 1)
 let ed = abs((vdp#branch - vdn#branch)/i5 - 1)
-let ts = vector(5)
+let ts = vector(3)
 let i = 0
-foreach e ea eb ee ef ed
+foreach e ee ef ed
   let ev = $e
   let last = ev[length(ev) - 1]
   if last > tol/2
@@ -103,16 +96,12 @@ foreach e ea eb ee ef ed
   let ts[i] = (tx - 1u)*1e9
   let i = i + 1
 end
-let s4 = ts[0]
-let s6 = ts[1]
-let s63 = ts[2]
-let s5to63 = ts[3]
-let spwr = ts[4]
-let sworst = max(max(s4, s6), max(s63, s5to63))
+let s63 = ts[0]
+let s5to63 = ts[1]
+let spwr = ts[2]
+let sworst = max(s63, s5to63)
 let cyc = sworst/6.25
 let cycpwr = spwr/6.25
-echo "settle_ns_4to5 = $&s4"
-echo "settle_ns_6to5 = $&s6"
 echo "settle_ns_63to5 = $&s63"
 echo "settle_ns_5to63 = $&s5to63"
 echo "settle_ns = $&sworst"

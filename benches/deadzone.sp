@@ -6,15 +6,16 @@
 * edge, in mV) and its smallest step, which moves with mismatch samples.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-* Stop edges at 114.5 ns + i 162.5 ns (26 CLK cycles apart: READY is back
-* ~142 ns after a stop edge, convtime). CLK runs four cycles around each hit.
-.param tclk=6.25n tsp=162.5n te0=114.5n
+* Stop edges at 114.5 ns + i 150 ns (24 CLK cycles apart: READY is back
+* 144.5 ns after a stop edge, convtime). CLK gives two cycles from each stop
+* edge, so no earlier edge can stop.
+.param tclk=6.25n tsp=150n te0=114.5n
 * CLK and HIT: one source per window, in series (they never overlap)
-VCLK0 clk ck1 pulse(0 {vdd} {te0+0*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK1 ck1 ck2 pulse(0 {vdd} {te0+1*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK2 ck2 ck3 pulse(0 {vdd} {te0+2*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK3 ck3 ck4 pulse(0 {vdd} {te0+3*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK4 ck4 0 pulse(0 {vdd} {te0+4*tsp-2*tclk} 30p 30p 3.095n {tclk} 4)
+VCLK0 clk ck1 pulse(0 {vdd} {te0+0*tsp} 30p 30p 3.095n {tclk} 2)
+VCLK1 ck1 ck2 pulse(0 {vdd} {te0+1*tsp} 30p 30p 3.095n {tclk} 2)
+VCLK2 ck2 ck3 pulse(0 {vdd} {te0+2*tsp} 30p 30p 3.095n {tclk} 2)
+VCLK3 ck3 ck4 pulse(0 {vdd} {te0+3*tsp} 30p 30p 3.095n {tclk} 2)
+VCLK4 ck4 0 pulse(0 {vdd} {te0+4*tsp} 30p 30p 3.095n {tclk} 2)
 VHIT0 hit ht1 pulse(0 {vdd} {te0+0*tsp-0p} 30p 30p 5n 1 1)   ; 0 ps before the edge
 VHIT1 ht1 ht2 pulse(0 {vdd} {te0+1*tsp-50p} 30p 30p 5n 1 1)   ; 50 ps before the edge
 VHIT2 ht2 ht3 pulse(0 {vdd} {te0+2*tsp-100p} 30p 30p 5n 1 1)   ; 100 ps before the edge
@@ -25,8 +26,11 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
+* codes and times only: reltol 5e-4 gave deadzone's codes of 1e-4 at 37%
+* less CPU (its pump charge moved 0.2%, deadzone at tt)
+option reltol=5e-4
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd
-tran 50p 912.5n 0 500p
+tran 50p 817n 0 500p
 let vh = v(vdd)[0]/2
 let codes = vector(5)
 let qmv = vector(5)
@@ -38,10 +42,11 @@ while i < 5
   meas tran tv when v(valid)=$&vh rise=$&k
   if tv < 0
     echo "ERROR: no VALID for conversion $&k"
+    quit 1
   end
   let tc = tv + 1n
   meas tran ci find v(code) at=$&tc
-  let te = 114.5n + i*162.5n
+  let te = 114.5n + i*150n
   let t1 = te - dts[i] - 1n
   let t2 = te + 2n
   meas tran v1 find v(vd) at=$&t1

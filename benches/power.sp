@@ -16,6 +16,9 @@ VHIT hit 0 pulse(0 {vdd} 113.5n 30p 30p 5n 200n 2)
 .control
 set num_threads=1
 option method=trap
+* codes and times only: reltol 5e-4 gave deadzone's codes of 1e-4 at 37%
+* less CPU (its pump charge moved 0.2%, deadzone at tt)
+option reltol=5e-4
 save v(vdd) v(vcm_src) v(vrefp_src) v(vrefn_src) v(valid) v(ready) v(code) i(vdd) i(vvcm) i(vrp) i(vrn)
 tran 50p 313.5n 0 500p
 let pvdd = -v(vdd)*i(vdd)

@@ -33,7 +33,7 @@ RP5D vdd f5d 10Meg
 VM5D f5d i5d 0
 
 * cascode gates as the bias bank makes them: 10 uA diodes
-* (architecture, section 4 petac_bias; W/L as in the bank)
+* (W/L as in petac_bias)
 ICN vdd vcasn 10u
 RCN vdd vcasn 10Meg
 XMCN vcasn vcasn 0 0 sg13_lv_nmos w=1u l=1.5u

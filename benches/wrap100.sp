@@ -19,6 +19,9 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
+* codes and times only: reltol 5e-4 gave deadzone's codes of 1e-4 at 37%
+* less CPU (its pump charge moved 0.2%, deadzone at tt)
+option reltol=5e-4
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code)
 tran 50p 757.5n 0 500p
 let vh = v(vdd)[0]/2
@@ -30,6 +33,7 @@ while i < 4
   meas tran tv when v(valid)=$&vh rise=$&k
   if tv < 0
     echo "ERROR: no VALID for conversion $&k"
+    quit 1
   end
   let tc = tv + 1n
   meas tran ci find v(code) at=$&tc

@@ -1,14 +1,5 @@
 * petac_pump: differential cascoded charge pump with current steering
-*
-* IPUMP (PCODE x 1 uA from petac_bias) is sunk by a wide-swing cascoded NMOS
-* diode and mirrored 1:4 into the P and N sinks, and 1:1 into a PMOS diode
-* branch that mirrors 1:4 into the P and N sources. Each of the four output
-* currents always flows; a switch pair steers it to its top plate or to VCM.
-*   U: P source -> OUTP and N sink <- OUTN     (the hit interval)
-*   D: P sink <- OUTP and N source -> OUTN     (the turn-on overlap cancels)
-* The mirror gates reach the output units through petac_pump_filter (NG, PG;
-* 100 kHz, review R8), which sits beside the drawn core.
-*
+* The drawn core; its gate filters are petac_pump_filter, beside it.
 * Cascode gates follow IPUMP. PCODE spans 5 to 63, a 12.6:1 current range,
 * and a cascode gate held at one voltage (the bias bank's VCASN and VCASP,
 * made from 10 uA) starves the mirrors at PCODE 63 and pushes the diode's

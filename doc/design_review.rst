@@ -28,24 +28,26 @@ a case that the specification does not name, *low* is a limitation to state.
      - high
      - NMOS reset switches with one bootstrapped gate for both sides, held
        five cycles.
-     - cdac_block (reset from 0.3 V off VCM) at every corner; residue (a
-       ~900-code conversion, then a short one) at slow_cold.
+     - cdac_block (reset from 0.3 V off VCM) at every corner, at most 3e-5
+       LSB; residue (a ~800-code conversion, then a short one) at slow_cold,
+       3e-5 LSB and no code shift.
    * - R2
      - A short-channel NMOS input pair at 0.55 V starves the comparator's
        tail at slow_cold.
      - high
      - Long-channel input pair, Vgs under 0.4 V, tail above 0.15 V.
-     - comp_block at every corner (tail headroom printed); the converter
-       rows at slow_cold.
+     - comp_block at every corner: tail 0.207 V, pair Vds 0.198 V, gain 8.7
+       at slow_cold; the converter rows at slow_cold.
    * - R3
      - DAC and preamplifier settling do not fit half a 160 MHz cycle near
        the major carries at slow_hot.
      - high
      - Bits 9 to 6 get two cycles each, RC-matched drivers, preamplifier
        bandwidth at least 450 MHz at slow_hot.
-     - cdac_block (one-cycle window) at every corner; comp_bandwidth at
-       slow_hot; carries (codes across 128, 256, 512, 768 and the DAC residue
-       at each latch) at slow_hot.
+     - cdac_block's one-cycle window at every corner (at most 0.049 LSB);
+       comp_bandwidth at every corner (567 MHz at slow_cold, the lowest);
+       carries at slow_hot: codes 127/128 to 767/768, worst residue at a
+       latch 0.038 LSB, every decision right.
    * - R4
      - The bin wraps at the flip-flop's recovery time and the lowest codes
        clip to 0.
@@ -71,9 +73,13 @@ a case that the specification does not name, *low* is a limitation to state.
    * - R7
      - Codes are taken while the bias settles after EN or a PCODE change.
      - medium
-     - PCODE changes only while EN is low; EN released through two
-       synchroniser stages; READY held low for a counted settling time.
-     - biasstep at slow_cold and PCODE 5; tests/sar_tb.sv toggles EN.
+     - PCODE changes only while EN is low, and after a change or power-up EN
+       stays low for t_PCODE = 60 us: the bias runs whether EN is high or low,
+       so nothing moves at EN and SETTLE_CYCLES is 2. A count after EN would
+       have been ~8000 cycles, and a switch bypassing the filter resistors
+       left 8 us of recovery after it opened (scratch run).
+     - biasstep at slow_cold: 49.9 us after the worst PCODE step, 49.1 us
+       after power-up (limit 60 us); tests/sar_tb.sv toggles EN.
    * - R8
      - Bias-bank and diode noise moves the P source and the N sink together;
        flicker noise is quasi-static over 20 ns.
@@ -102,8 +108,8 @@ a case that the specification does not name, *low* is a limitation to state.
      - medium
      - After the settling count RST_TOP is low for two cycles
        (BOOST_CYCLES), then the five-cycle reset runs.
-     - coldstart at slow_cold (booster empty, plates 0.3 V off VCM);
-       tests/sar_tb.sv checks the sequence.
+     - coldstart at slow_cold (booster empty, plates 0.3 V off VCM): 8e-5
+       LSB left after the first reset; tests/sar_tb.sv checks the sequence.
    * - S3
      - A user pairing CODE with the next raw CLK edge is a bin off for hits
        just after an edge.
@@ -125,14 +131,19 @@ a case that the specification does not name, *low* is a limitation to state.
      - The interface states the reference network (README.md): at most 1 ohm
        of source resistance, 2 nF of decoupling at each pin and 1 ohm of line.
        Every converter bench drives the references through exactly that.
-     - refsettle at slow_hot: the worst error at any latch, at most 0.1 LSB.
+       10 ohm and 1 nF gave 0.51 LSB, 2 ohm and 2 nF 0.17 LSB.
+     - refsettle at slow_hot: the worst error at any latch 0.055 LSB
+       (limit 0.1).
    * - D3
      - The comparator's input capacitance makes the LSB at the comparator
        ~10% smaller than the DAC's.
      - medium
      - Benches take the LSB from the whole top-plate capacitance (the preset
-       step or a bit step with the comparator attached).
-     - cdac_block, comp_offset, residue, drift, coldstart.
+       step, a bit step or an .ac run with the comparator and pump attached).
+       It is 0.593-0.610 mV over the corners; at slow_cold 0.608 mV, since Cu
+       grows with the whole array at the wcs capacitor corner.
+     - comp_block, cdac_block, comp_offset (3 sigma -3.4 to +2.9 LSB over 30
+       samples, limit 5), comp_noise, carries, residue, drift, coldstart.
    * - D4
      - The stop path's delay line follows VDD at ~0.9 ps per mV.
      - medium
@@ -143,15 +154,21 @@ a case that the specification does not name, *low* is a limitation to state.
      - The pump loses current at the high PCODEs; bias_ipump misses at
        fast_hot.
      - high
-     - Mirrors and bias bank sized for PCODE 5 to 63.
-     - pump_block and bias_block at every corner; gain_fine (PCODE 63) and
-       gain_coarse (the 100 ps setting) at every corner.
+     - Cascode gates that follow IPUMP inside the pump, resized units and
+       switches; a bias bank with a cascoded input and gate-switched DAC
+       bits. PCODE 4 is the 100 ps setting.
+     - pump_current at every corner on the extracted pump (at most 2.7%);
+       bias_block at PCODE 5, 22 and 63 at every corner (within 2.7%);
+       lsb_pcode63 (at most 10 ps) and lsb_pcode4 (at least 100 ps) at every
+       corner.
    * - D6
      - Benches drive the IP from ideal sources with 30 ps edges.
      - medium
      - HIT, CLK and CLKC through a two-inverter driver of kit devices;
        IBIAS from a ~20 Mohm source; the references per D2.
      - Every converter bench (benches/tdc_fixture.inc) and pfd_block.
+       pfd_block then showed the turn-on overlap at 163 ps at fast_hot,
+       under its 200 ps row (signoff/pending).
    * - D7
      - The logic's power is an estimate.
      - medium

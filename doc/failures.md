@@ -55,7 +55,7 @@ said otherwise.
 - Fix: equal inverters on both outputs, then a NOR SR latch.
 
 ## Comparator: offset sigma 1.7 mV
-- Seen: 5 mismatch samples of comp_block gave sigma 1.7 mV (plan: 3 sigma
+- Seen: 5 mismatch samples of comp_block gave sigma 1.7 mV (the budget: 3 sigma
   under 3.2 mV).
 - Cause: minimum-length cross-coupled NMOS in the latch, and little gain
   before regeneration with a strong latch tail.
@@ -64,7 +64,7 @@ said otherwise.
   of comp_offset.sp by hand, 5 samples of comp_block).
 
 ## Comparator: bandwidth set by the input pair's drain capacitance
-- Seen: 440-470 MHz at the slow corners (plan: at least 450 MHz at slow_hot).
+- Seen: 440-470 MHz at the slow corners (the budget: at least 450 MHz).
 - Cause: the wide long-channel pair loaded the output nodes directly.
 - Fix: cascodes on the pair; the bandwidth is then set on purpose by a 7 fF
   capacitor between the outputs (noise).
@@ -288,3 +288,19 @@ said otherwise.
   bandwidth margin left at slow_cold.
 - Not fixed: fast_hot needs more preamplifier gain per noise than this
   topology gives within the power budget. The row stays in signoff/pending.
+
+## CI over its CPU budget with the pump extracted
+- Seen: the first whole CI run with every row and the extracted pump took
+  167 CPU-minutes (1814 s wall on 8 cores, commit 51e45c9), against 110.
+  deadzone's eight runs took 2809 s, the planted turn-on fault's five
+  deadzone samples 1526 s, biasstep 645 s and wrap25's two corners 540 s.
+- Cause: about forty whole-converter transients at ~150 s each on a loaded
+  machine (a run costs about twice its time on an idle one), and the fault
+  reruns the five-sample deadzone row.
+- Fix: benches that judge codes and times run with reltol 5e-4 (deadzone
+  at tt: the same codes as at 1e-4, the pump charge 0.2% apart, 148 s
+  against 235 s); deadzone's conversions 150 ns apart with CLK from the stop
+  edge only; biasstep keeps its two largest steps and power-up, to 70 us;
+  wrap25 runs at fast_hot only, where its lowest code is. Benches with
+  analog figures in fractions of an LSB (refsettle, drift, residue,
+  coldstart, carries) keep reltol 1e-4.

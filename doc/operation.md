@@ -46,6 +46,11 @@ collapse between conversions.
 | U (the interval) | P source in | N sink out |
 | D (the overlap) | P sink out | N source in |
 
+The cascode gates are made inside the pump from small diodes fed by copies
+of IPUMP, so they follow the current: PCODE spans 5 to 63, and a cascode
+gate held at one voltage starved the mirrors at the top of that range and
+pushed the diode's own cascode out of saturation at the bottom.
+
 The mirror gates reach the output devices through RC filters with a pole at
 about 100 kHz, because noise of the bias bank and of the diodes moves the P
 source and the N sink together and adds coherently on the differential
