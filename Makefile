@@ -32,7 +32,7 @@ tables:
 	python3 sizing/mos_sweep.py
 	python3 sizing/gate_delay.py
 
-plots: rtl
+plots: rtl pump-netlist
 	$(SIGNOFF) sim signoff/petac.toml convtime --corner tt
 	python3 doc/plots/plot_conversion.py build/signoff/petac.sim.convtime/spec/convtime/tt/conversion.txt doc/plots/conversion_tt.png
 

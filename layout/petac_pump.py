@@ -273,30 +273,28 @@ def main(shift_d, lib=None):
     # Row C, NMOS switches and driver devices: the D path on the left and the
     # U path on the right, one the mirror image of the other, so that U and D
     # see the same wiring.
-    def ndrv(p):
-        return [(p + "N1", DN1, {G: p, S: "VSS", D: p + "A1"}),
-                (p + "NT", DN1, {G: "VDD", S: p, D: p + "A2"}),
-                (p + "N2", DN2, {G: p + "A1", S: "VSS", D: p + "T"}),
-                (p + "N3", DN2, {G: p + "A2", S: "VSS", D: p + "C"})]
-    row_c = (ndrv("D")
+    def drv(p, kind):
+        """One switch driver's NMOS (kind "N") or PMOS (kind "P") devices."""
+        rail, other = ("VSS", "VDD") if kind == "N" else ("VDD", "VSS")
+        one, two = (DN1, DN2) if kind == "N" else (DP1, DP2)
+        return [(p + kind + "1", one, {G: p, S: rail, D: p + "A1"}),
+                (p + kind + "T", one, {G: other, S: p, D: p + "A2"}),
+                (p + kind + "2", two, {G: p + "A1", S: rail, D: p + "T"}),
+                (p + kind + "3", two, {G: p + "A2", S: rail, D: p + "C"})]
+    row_c = (drv("D", "N")
              + [("SW6", SWN, {G: "DC", S: "SNKP", D: "VCM"}),
                 ("SW5", SWN, {G: "DT", S: "SNKP", D: "OUTP"}),
                 ("SW3", SWN, {G: "UT", S: "SNKN", D: "OUTN"}),
                 ("SW4", SWN, {G: "UC", S: "SNKN", D: "VCM"})]
-             + ndrv("U")[::-1])
+             + drv("U", "N")[::-1])
     # Row D, PMOS switches and driver devices, mirrored likewise (flipped:
     # gates and the odd strips face row C).
-    def pdrv(p):
-        return [(p + "P1", DP1, {G: p, S: "VDD", D: p + "A1"}),
-                (p + "PT", DP1, {G: "VSS", S: p, D: p + "A2"}),
-                (p + "P2", DP2, {G: p + "A1", S: "VDD", D: p + "T"}),
-                (p + "P3", DP2, {G: p + "A2", S: "VDD", D: p + "C"})]
-    row_d = (pdrv("D")
+    row_d = (drv("D", "P")
              + [("SW8", SWP, {G: "DT", S: "SRCN", D: "VCM"}),
                 ("SW7", SWP, {G: "DC", S: "SRCN", D: "OUTN"}),
                 ("SW1", SWP, {G: "UC", S: "SRCP", D: "OUTP"}),
                 ("SW2", SWP, {G: "UT", S: "SRCP", D: "VCM"})]
-             + pdrv("U")[::-1])
+             + drv("U", "P")[::-1])
     # Row E, PMOS cascodes (N side left, above its switches), bias devices.
     row_e = [("MPBD", PBD, {G: "VCP", S: "VDD", D: "VCP"}),
              ("MPQ", PQ, {G: "VCP", S: "VDD", D: "VCN"}),

@@ -24,7 +24,7 @@ def main(src, dst):
         raise SystemExit(f"{src}: expected {2 * len(NAMES)} columns, got {raw.shape}")
     t = raw[:, 0] * 1e9
     w = {n: raw[:, 2 * i + 1] for i, n in enumerate(NAMES)}
-    lo, hi = 195.0, 360.0
+    lo, hi = 107.5, 272.5
     keep = (t >= lo) & (t <= hi)
     t = t[keep]
     w = {n: v[keep] for n, v in w.items()}
@@ -49,7 +49,7 @@ def main(src, dst):
         a.grid(alpha=0.3)
     code = int(round(w["code"][-1]))
     ax[0].set_title(f"one conversion at tt, hit 1.0 ns before a CLK edge: CODE {code}\n"
-                    "(convtime bench, signoff sim --corner tt; schematic blocks)", fontsize=9)
+                    "(convtime bench, signoff sim --corner tt; extracted pump, other blocks schematic)", fontsize=9)
     ax[-1].set_xlabel("time (ns)")
     fig.tight_layout()
     fig.savefig(dst, dpi=80)

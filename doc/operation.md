@@ -49,7 +49,10 @@ collapse between conversions.
 The cascode gates are made inside the pump from small diodes fed by copies
 of IPUMP, so they follow the current: PCODE spans 5 to 63, and a cascode
 gate held at one voltage starved the mirrors at the top of that range and
-pushed the diode's own cascode out of saturation at the bottom.
+pushed the diode's own cascode out of saturation at the bottom. The bias
+bank's VCASP and VCASN still reach the pump's ports but are not used
+inside; the bank's VCASN diode (10 uA, ~12 uW) can go with the next change
+of the pump's ports.
 
 The mirror gates reach the output devices through RC filters with a pole at
 about 100 kHz, because noise of the bias bank and of the diodes moves the P
@@ -93,15 +96,16 @@ top-plate capacitance (about 0.60 mV at typical), not the DAC's alone.
 
 The 10 uA IBIAS is sunk by a self-cascoded NMOS pair and copied into a PMOS
 reference of ten 1 uA units, which feeds a binary current DAC (1, 2, 4 ... 32
-units) switched by PCODE[5:0]: IPUMP = PCODE x 1 uA. Two 10 uA diodes make
-the pump's cascode gates VCASN and VCASP, and a separate 10 uA diode makes
-VBNC, the comparator's tail reference. PCODE may change only while EN is
-low.
+units) switched by PCODE[5:0]: IPUMP = PCODE x 1 uA. The bits switch at
+the unit gates, so an unselected unit leaks nothing into IPUMP. A separate
+10 uA diode makes VBNC, the comparator's tail reference. The bank runs
+whether EN is high or low; PCODE may change only while EN is low, and EN
+then stays low for t_PCODE (60 us) while the pump's filtered gates settle.
 
 ## SAR logic (rtl/petac_sar.sv)
 
 The logic runs as RTL in ngspice's d_cosim between bridges; its timing is in
-rtl/README.md. After EN rises it waits for the bias, recharges the reset
+rtl/README.md. After EN rises it waits two cycles, recharges the reset
 switches' boosters, resets the top plates to VCM with the DAC at the
 pedestal word 32, releases the reset, presets the word to 512 and then arms
 the detector with READY. DONE passes two synchroniser stages, fourteen
