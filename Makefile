@@ -38,12 +38,16 @@ plots: rtl pump-netlist
 
 CROSSING_BENCHES := pfd_block pump_block bias_block cdac_block comp_block
 CROSSING_CORNERS := slow_cold_hv fast_hot_lv fast_cold ss_bcs ff_wcs
-crossings: rtl
+# signoff sim exits 1 when a row is missed (recorded, the loop goes on) and 2
+# when a run can't be judged (the target fails).
+crossings: rtl pump-netlist
 	@mkdir -p build/crossings
-	@set -e; for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
+	@status=0; for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
 	  echo "== $$b $$c"; \
 	  $(SIGNOFF) sim crossings/petac.toml $$b --corner $$c --out build/crossings/$$b.$$c; \
-	done; done 2>&1 | tee build/crossings/crossings.log
+	  rc=$$?; [ $$rc -le 1 ] || { echo "== $$b $$c could not be judged (exit $$rc)"; status=1; break 2; }; \
+	done; done > build/crossings/crossings.log 2>&1; \
+	cat build/crossings/crossings.log; grep -c missed build/crossings/crossings.log | sed 's/$$/ rows missed/'; exit $$status
 
 clean:
 	rm -rf build

@@ -36,7 +36,7 @@ XMND XD IPUMP VSS VSS sg13_lv_nmos w=5u l=1u          ; unit diode, narrow: Vgs 
 * IPUMP sits at 0.30-0.59 V over PCODE 5-63 and the corners; XD at 0.10-0.33 V
 
 * ---- NMOS outputs: P sink and N sink, 4 units each ----
-XMNP1 XSP NG VSS VSS sg13_lv_nmos w=5u l=1u
+XMNP1 XSP NG VSS VSS sg13_lv_nmos w=5u l=1u      ; the diode's unit, each its own mismatch draw
 XMNP2 XSP NG VSS VSS sg13_lv_nmos w=5u l=1u
 XMNP3 XSP NG VSS VSS sg13_lv_nmos w=5u l=1u
 XMNP4 XSP NG VSS VSS sg13_lv_nmos w=5u l=1u
@@ -48,13 +48,13 @@ XMNN4 XSN NG VSS VSS sg13_lv_nmos w=5u l=1u
 XMNCN SNKN VCN XSN VSS sg13_lv_nmos w=120u l=1u ng=24   ; as XMNCP
 
 * ---- PMOS branch: one NMOS unit feeds the PMOS reference ----
-XMNB XB NG VSS VSS sg13_lv_nmos w=5u l=1u
+XMNB XB NG VSS VSS sg13_lv_nmos w=5u l=1u       ; one NMOS unit: IPUMP into the PMOS diode
 XMNCB PD VCN XB VSS sg13_lv_nmos w=30u l=1u ng=6       ; unit cascode, as the diode's
 XMPCD PD VCP XPD VDD sg13_lv_pmos w=20u l=0.5u ng=4    ; unit cascode
 XMPD XPD PD VDD VDD sg13_lv_pmos w=50u l=1u ng=10      ; unit PMOS diode, wide: |Vgs| 0.58 V at 63 uA, slow_cold
 
 * ---- PMOS outputs: P source and N source, 4 units each ----
-XMPP1 XQP PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
+XMPP1 XQP PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10   ; the PMOS diode's unit, each its own mismatch draw
 XMPP2 XQP PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 XMPP3 XQP PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 XMPP4 XQP PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
