@@ -14,7 +14,9 @@ XDH vdrv 0 hit_gen hit bench_drv
 XDC vdrv 0 clk_gen clk bench_drv
 CWH hit 0 20f
 CWC clk 0 20f
-XDUT vdd 0 hit clk arm_n u d done stop petac_pfd
+* HIT_EN high from the logic's bridge (armed, not blanked)
+VHEN hit_en 0 {vdd}
+XDUT vdd 0 hit clk arm_n hit_en u d done stop petac_pfd
 * load: the pump's switch drivers (two inverters, 2/4 um) and wire
 CLU u 0 15f
 CLD d 0 15f

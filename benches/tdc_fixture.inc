@@ -6,8 +6,9 @@
 .include cells/petac_tdc.spice
 .param vcm=0.55 vrp=0.725 vrn=0.375 rref=1 cdec=2n rcm=10 ccm=500p
 
-* supplies
+* supplies: the analog blocks, the logic, the bench's drivers
 VDD vdd 0 {vdd}
+VDDD vddd 0 {vdd}
 VDRV vdrv 0 {vdd}
 
 * references: buffer output resistance, decoupling at the pins
@@ -38,7 +39,7 @@ CWHIT hit_pin 0 20f   ; ~200 um of line
 CWCLK clk_pin 0 20f
 CWCLKC clkc_pin 0 20f
 
-XTDC vdd 0 vcm vrefp vrefn ibias hit_pin clk_pin clkc_pin en p5 p4 p3 p2 p1 p0
+XTDC vdd vddd 0 vcm vrefp vrefn ibias hit_pin clk_pin clkc_pin en p5 p4 p3 p2 p1 p0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid ready stop petac_tdc
 
 * read-out of CODE as a number, for meas (a behavioural bench probe)

@@ -64,7 +64,7 @@ XIQ2 VDD VSS QN Q petac_pfd_inv wn=2u wp=4u   ; drives two gates and a wire
 .ends petac_pfd_dff
 
 * ---- the detector ----
-.subckt petac_pfd VDD VSS HIT CLK ARM_N U D DONE STOP
+.subckt petac_pfd VDD VSS HIT CLK ARM_N HIT_EN U D DONE STOP
 * input buffers: identical on HIT and CLK so their edges see the same delay
 XBH1 VDD VSS HIT HITB petac_pfd_inv
 XBH2 VDD VSS HITB HITI petac_pfd_inv wn=1u wp=2u
@@ -103,8 +103,13 @@ XTM VDD VSS CD7 CKMID petac_pfd_inv           ; mid tap, rising with CLK
 XTE VDD VSS CD14 CKEND_N petac_pfd_inv        ; end tap
 XTE2 VDD VSS CKEND_N CKEND petac_pfd_inv
 
+* hit enable: the hit flip-flop takes HIT_EN OR HITQ, so HIT_EN low blanks a
+* new hit before a refresh (design review D1) but never clears one taken
+XHE1 VDD VSS HIT_EN HITQ HEN petac_pfd_nor2
+XHE2 VDD VSS HEN HED petac_pfd_inv
+
 * flip-flops
-XFH VDD VSS VDD HITI CLR CLRB HITQ petac_pfd_dff       ; hit flip-flop
+XFH VDD VSS HED HITI CLR CLRB HITQ petac_pfd_dff       ; hit flip-flop
 XFA VDD VSS HITQ CKMID CLR CLRB ARMQ petac_pfd_dff     ; arm flip-flop, mid tap
 XFS VDD VSS ARMQ CKEND CLR CLRB STOPQ petac_pfd_dff    ; stop flip-flop, end tap
 
@@ -129,4 +134,5 @@ XDO2 VDD VSS DN D petac_pfd_inv wn=2u wp=4u       ; same as U's
 XSO1 VDD VSS STOPQ STOPN petac_pfd_inv
 XSO2 VDD VSS STOPN STOP petac_pfd_inv wn=2u wp=4u   ; drives the user's counter capture
 XHD1 VDD VSS HITQ HITDN petac_pfd_inv               ; dummy: same load on hit as on stop
+XSD1 VDD VSS VSS STOPQ STOPDN petac_pfd_nor2        ; dummy: matches the hit enable's load on HITQ
 .ends petac_pfd

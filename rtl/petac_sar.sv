@@ -14,17 +14,24 @@
 // half before a two-cycle bit (9, 8, 7, 6: their first cycle has no LATCH).
 //
 // Sequence (cycles of CLKC, 6.25 ns):
-//   EN low          reset at once: ARM_N 0, RST_TOP 1, B 32, READY 0, VALID 0, CODE 0
+//   EN low          reset at once: ARM_N 0, HIT_EN 0, RST_TOP 1, B 32, READY 0,
+//                   VALID 0, CODE 0
 //   EN released     two synchroniser stages, then SETTLE_CYCLES with RST_TOP 1,
 //                   then BOOST_CYCLES with RST_TOP 0 (the reset
 //                   switches' bootstrap capacitors charge only while RST_TOP is low)
 //   reset           RESET_CYCLES: ARM_N 0, RST_TOP 1, B 32 (the pedestal)
 //   release         one cycle: RST_TOP 0, B still 32
 //   preset          one cycle: B 512 (bit 9 set, bit 5 cleared)
-//   armed           ARM_N 1, READY 1; a hit's DONE, through the synchroniser,
-//                   starts a conversion; none within REFRESH_CYCLES starts a
-//                   refresh (reset, release, preset) so that the floating top
-//                   plates do not drift (design review R6)
+//   armed           ARM_N 1, HIT_EN 1, READY 1; a hit's DONE, through the
+//                   synchroniser, starts a conversion; none within
+//                   REFRESH_CYCLES starts a refresh (reset, release, preset)
+//                   so that the floating top plates do not drift (design
+//                   review R6)
+//   blank           the last BLANK_CYCLES of the armed wait: HIT_EN 0 and
+//                   READY 0, so the PFD takes no new hit, while a DONE already
+//                   in flight still starts its conversion. The refresh comes
+//                   only with no DONE seen, so a hit whose STOP has risen is
+//                   always converted (design review D1)
 //   conversion      READY 0, VALID 0; fourteen compare cycles; after bit 0:
 //                   CODE = B, VALID 1, and the reset above starts at once
 // VALID stays high with CODE held until the next conversion starts or EN falls.
@@ -39,7 +46,12 @@ module petac_sar #(
     parameter int SETTLE_CYCLES  = 2,
     parameter int BOOST_CYCLES   = 2,     // recharge the reset switches' boosters
     parameter int RESET_CYCLES   = 5,     // 31.25 ns; the reset switch, 300 ohm on 6.7 pF, has tau 2 ns (R1)
-    parameter int REFRESH_CYCLES = 256    // 1.6 us armed at most: 0.2 LSB of drift at fast_hot (R6)
+    parameter int REFRESH_CYCLES = 256,   // 1.6 us armed at most: 0.2 LSB of drift at fast_hot (R6)
+    // A hit just before HIT_EN falls reaches STOP within a CLK period and
+    // the delay line (under 8.5 ns at slow_cold), DONE then takes two rising
+    // edges and a falling one, and one more cycle covers a metastable first
+    // stage: four cycles, and a fifth for margin.
+    parameter int BLANK_CYCLES   = 5
 ) (
     input  logic       clk,       // CLKC
     input  logic       en,        // rst_n
@@ -49,6 +61,7 @@ module petac_sar #(
     output logic       rst_top,   // top plates to VCM
     output logic       latch,     // comparator strobe, high while CLKC is high
     output logic       arm_n,     // low clears the PFD
+    output logic       hit_en,    // low: the PFD's hit flip-flop takes no new hit
     output logic [9:0] code,
     output logic       valid,
     output logic       ready
@@ -95,7 +108,7 @@ module petac_sar #(
     state_t        state_q, state_d;
     logic [CW-1:0] cnt_q, cnt_d;          // cycles in a state; the compare step in S_CONVERT
     logic [9:0]    b_q, b_d, code_q, code_d;
-    logic          rst_top_q, rst_top_d, arm_n_q, arm_n_d;
+    logic          rst_top_q, rst_top_d, arm_n_q, arm_n_d, hit_en_q, hit_en_d;
     logic          ready_q, ready_d, valid_q, valid_d;
     logic          latch_en_q, latch_en_d;  // the coming cycle decides a bit
 
@@ -124,6 +137,7 @@ module petac_sar #(
         b_d        = b_q;
         rst_top_d  = rst_top_q;
         arm_n_d    = arm_n_q;
+        hit_en_d   = hit_en_q;
         ready_d    = ready_q;
         valid_d    = valid_q;
         code_d     = code_q;
@@ -156,13 +170,15 @@ module petac_sar #(
             S_PRESET: begin
                 state_d = S_ARMED;
                 cnt_d   = '0;
-                arm_n_d = 1'b1;           // a cycle after the preset (R5)
-                ready_d = 1'b1;
+                arm_n_d  = 1'b1;          // a cycle after the preset (R5)
+                hit_en_d = 1'b1;
+                ready_d  = 1'b1;
             end
             S_ARMED:
                 if (done_s2) begin
                     state_d    = S_CONVERT;
                     cnt_d      = '0;
+                    hit_en_d   = 1'b0;
                     ready_d    = 1'b0;
                     valid_d    = 1'b0;
                     latch_en_d = decides('0);
@@ -173,6 +189,9 @@ module petac_sar #(
                     arm_n_d   = 1'b0;
                     ready_d   = 1'b0;
                     b_d       = PEDESTAL;
+                end else if (cnt_q == CW'(REFRESH_CYCLES - 1 - BLANK_CYCLES)) begin
+                    hit_en_d = 1'b0;      // blank before the refresh (D1)
+                    ready_d  = 1'b0;
                 end
             S_CONVERT: begin
                 if (latch_en_q)           // the cycle now ending had a LATCH pulse
@@ -203,6 +222,7 @@ module petac_sar #(
             b_q        <= PEDESTAL;
             rst_top_q  <= 1'b1;
             arm_n_q    <= 1'b0;
+            hit_en_q   <= 1'b0;
             ready_q    <= 1'b0;
             valid_q    <= 1'b0;
             code_q     <= '0;
@@ -213,6 +233,7 @@ module petac_sar #(
             b_q        <= b_d;
             rst_top_q  <= rst_top_d;
             arm_n_q    <= arm_n_d;
+            hit_en_q   <= hit_en_d;
             ready_q    <= ready_d;
             valid_q    <= valid_d;
             code_q     <= code_d;
@@ -229,6 +250,7 @@ module petac_sar #(
     assign b       = b_q;
     assign rst_top = rst_top_q;
     assign arm_n   = arm_n_q;
+    assign hit_en  = hit_en_q;
     assign ready   = ready_q;
     assign valid   = valid_q;
     assign code    = code_q;

@@ -4,7 +4,7 @@
 //
 // d_cosim hands a vector port its nodes most significant bit first, so the
 // first node of each bracket in cells/petac_sar.spice is bit 3 of din and
-// bit 24 of dout. The order below is the subcircuit's port order.
+// bit 25 of dout. The order below is the subcircuit's port order.
 //
 // d_cosim holds every output at 0 until the logic first drives it, and so
 // through the operating point. Two outputs are 1 in the reset state, RST_TOP
@@ -16,15 +16,15 @@
 
 module petac_sar_cosim (
     input  wire [3:0]  din,    // CLKC EN DONE CMP
-    output wire [24:0] dout    // B9..B0 RST_TOP LATCH ARM_N CODE9..CODE0 VALID READY,
+    output wire [25:0] dout    // B9..B0 RST_TOP LATCH ARM_N HIT_EN CODE9..CODE0 VALID READY,
                                // with B5 and RST_TOP inverted
 );
 
     wire [9:0] b;
     wire       rst_top;
 
-    assign dout[24:15] = b ^ 10'b00_0010_0000;   // B5 inverted
-    assign dout[14]    = ~rst_top;
+    assign dout[25:16] = b ^ 10'b00_0010_0000;   // B5 inverted
+    assign dout[15]    = ~rst_top;
 
     petac_sar u_sar (
         .clk     (din[3]),
@@ -33,8 +33,9 @@ module petac_sar_cosim (
         .cmp     (din[0]),
         .b       (b),
         .rst_top (rst_top),
-        .latch   (dout[13]),
-        .arm_n   (dout[12]),
+        .latch   (dout[14]),
+        .arm_n   (dout[13]),
+        .hit_en  (dout[12]),
         .code    (dout[11:2]),
         .valid   (dout[1]),
         .ready   (dout[0])

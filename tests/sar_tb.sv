@@ -27,10 +27,10 @@ module sar_tb;
 
     logic       clk = 1'b0, en = 1'b0, done = 1'b0, cmp = 1'b0;
     logic [9:0] b, code;
-    logic       rst_top, latch, arm_n, valid, ready;
+    logic       rst_top, latch, arm_n, hit_en, valid, ready;
 
     petac_sar #(.SETTLE_CYCLES(SETTLE)) dut (
-        .clk, .en, .done, .cmp, .b, .rst_top, .latch, .arm_n, .code, .valid, .ready
+        .clk, .en, .done, .cmp, .b, .rst_top, .latch, .arm_n, .hit_en, .code, .valid, .ready
     );
 
     always #(T / 2) clk = ~clk;
@@ -48,7 +48,7 @@ module sar_tb;
     // ---- PFD model: a hit sets DONE only while armed ----------------------
     always @(negedge arm_n) done = 1'b0;
     task automatic hit();
-        if (arm_n) done = 1'b1;
+        if (arm_n && hit_en) done = 1'b1;
     endtask
 
     // ---- Comparator model ---------------------------------------------------
