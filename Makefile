@@ -1,8 +1,9 @@
 # petac: build and check.
 #   make          build the SAR logic and run a conversion sweep at tt (prints
 #                 each interval and its code, and the LSB)
-#   make test     build everything from source and run signoff on every
-#                 configuration in signoff/; the last line of each is the verdict
+#   make test     build everything from source, run the model's and the flow's
+#                 pytest tests, and run signoff on every configuration in
+#                 signoff/; the last line of each is the verdict
 #   make tables   regenerate sizing/tables/ (ngspice sweeps, ~3 minutes)
 #   make plots    regenerate doc/plots/conversion_tt.png (one conversion at tt)
 #   make layout   draw the pump: build/layout/petac_pump.gds (make pump-netlist
@@ -13,7 +14,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test tables plots crossings clean
+.PHONY: all sweep test pytest tables plots crossings clean
 all: sweep
 
 include rtl/rtl.mk
@@ -22,7 +23,11 @@ include rtl/rtl.mk
 sweep: rtl pump-netlist
 	$(SIGNOFF) sim signoff/petac.toml gain --corner tt
 
-test: rtl rtl-test pump-netlist
+# the measurement code's own tests (model/, flow/)
+pytest:
+	python3 -m pytest -q -p no:cacheprovider tests
+
+test: rtl rtl-test pytest pump-netlist
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \

@@ -1,0 +1,113 @@
+"""The model bench: block simulations at signoff's corner and sample, then the
+model's figures over 0.5 to 20 ns (PCODE 22) and at the highest PCODE.
+
+Prints 'name = value' lines for signoff; a failed simulation or measurement
+prints no figure and exits non-zero.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import blocks
+from petac_model import PEDESTAL, PRESET, Params, fit_transfer, linearise, linearity, precision
+
+T_LOW, T_HIGH = 0.5e-9, 20e-9
+FINE_HIGH = 8e-9          # the 10 ps setting's range, 1023 codes of ~9.8 ps less the pedestal
+PRECISION_POINTS = [0.5e-9, 1e-9, 2e-9, 3.5e-9, 5e-9, 7.5e-9, 10e-9, 12.5e-9, 15e-9, 17.5e-9, 20e-9]
+FINE_POINTS = [0.5e-9, 1e-9, 2e-9, 3e-9, 4e-9, 5e-9, 6e-9, 7e-9, 8e-9]
+SEED = 20261222           # the noise draws of the precision figures
+
+
+def converter(env, dac, pcode, comp=(0.0, 0.0), jitter=0.0):
+    """Params at one PCODE from the DAC's, the pump's and the charge simulations."""
+    i_up, i_dn, freq, psd = blocks.pump(env, pcode)
+    events = blocks.charge(env, pcode)
+    g = linearise(dac["x"], dac["y"])
+    weights, e = dac["weights"], dac["e"]
+    word = lambda value: sum(weights[k] for k in range(10) if (value >> k) & 1)
+    vq = g(events["v0"]) + word(PRESET) - word(PEDESTAL)
+    t_on = float(np.mean(events["t_on"]))
+    fit = fit_transfer(events["interval"], vq - e, i_up, i_dn, t_on)
+    params = Params(i_up=i_up, i_dn=i_dn, t_on=t_on, t_u=fit["t_u"], c=fit["c"], tau=fit["tau"],
+                    weights=np.asarray(weights), e=e, v_os=comp[0], comp_noise=comp[1], jitter=jitter,
+                    temp_c=float(blocks.environment()["SIGNOFF_TEMP"]), noise_freq=freq, noise_psd=psd)
+    return params, events, fit
+
+
+def static_figures(nominal, fit):
+    """DNL and INL over 0.5 to 20 ns, and the parameters behind them."""
+    dnl, inl, lsb, ks, _ = linearity(nominal, T_LOW, T_HIGH)
+    weights = nominal.weights
+    return lsb, {
+        "dnl_lsb": float(np.max(np.abs(dnl))),
+        "inl_lsb": float(np.max(np.abs(inl))),
+        "lsb_ps": lsb * 1e12,
+        "codes_in_range": len(ks),
+        "offset_ps": -float(nominal.t_u) * 1e12,
+        "i_up_ua": nominal.i_up * 1e6,
+        "i_dn_ua": nominal.i_dn * 1e6,
+        "t_on_ps": nominal.t_on * 1e12,
+        "t_u_ps": nominal.t_u * 1e12,
+        "c_pf": nominal.c * 1e12,
+        "tau_ns": nominal.tau * 1e9,
+        "fit_residual_uv": fit["residual"] * 1e6,
+        "reset_offset_mv": nominal.e * 1e3,
+        "lsb_mv": nominal.lsb_volt() * 1e3,
+        "bit9_error_lsb": (weights[9] - sum(weights[:9]) - weights[0]) / nominal.lsb_volt(),
+        "comp_offset_mv": nominal.v_os * 1e3,
+    }
+
+
+def main():
+    env = blocks.environment()
+    dac = blocks.dac_weights(env)
+    v_os = blocks.comparator_offset(env)
+
+    # A mismatch sample is run for the DNL row alone: the noise and the
+    # highest PCODE are the corner's, taken in the run without a seed.
+    if os.environ.get("SIGNOFF_SEED"):
+        nominal, _, fit = converter(env, dac, 22, (v_os, 0.0), 0.0)
+        _, figures = static_figures(nominal, fit)
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
+    comp_noise = blocks.comparator_noise(env)
+    jitter = blocks.edge_jitter(env)
+    nominal, _, fit = converter(env, dac, 22, (v_os, comp_noise), jitter)
+    fine, _, _ = converter(env, dac, 63, (v_os, comp_noise), jitter)
+    lsb, figures = static_figures(nominal, fit)
+
+    rng = np.random.default_rng(SEED)
+    spread = precision(nominal, PRECISION_POINTS, rng)
+    _, _, fine_lsb, _, _ = linearity(fine, T_LOW, FINE_HIGH)
+    fine_spread = precision(fine, FINE_POINTS, rng)
+
+    # the parts of the precision at 20 ns, each alone, in time
+    slope = nominal.slope(T_HIGH)
+    figures.update({
+        "precision_ps": float(np.max(spread)) * 1e12,
+        "precision_at_ns": PRECISION_POINTS[int(np.argmax(spread))] * 1e9,
+        "fine_lsb_ps": fine_lsb * 1e12,
+        "fine_precision_ps": float(np.max(fine_spread)) * 1e12,
+        "comp_noise_uv": comp_noise * 1e6,
+        "jitter_fs": jitter * 1e15,
+        "pump_noise_ps": nominal.pump_noise(T_HIGH) / slope * 1e12,
+        "pump_noise_1khz_ps": nominal.pump_noise(T_HIGH, 1e3) / slope * 1e12,
+        "ktc_ps": nominal.ktc() / slope * 1e12,
+        "comp_noise_ps": comp_noise / slope * 1e12,
+        "jitter_ps": jitter * 1e12,
+        "quantization_ps": lsb / np.sqrt(12) * 1e12,
+    })
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (blocks.SimulationError, blocks.MeasureError, ValueError) as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        sys.exit(1)
