@@ -6,6 +6,7 @@
 #                 signoff/; the last line of each is the verdict
 #   make tables   regenerate sizing/tables/ (ngspice sweeps, ~3 minutes)
 #   make plots    regenerate doc/plots/conversion_tt.png (one conversion at tt)
+#   make model-plots  the datasheet's curves from the last make test's run
 #   make layout   draw the pump: build/layout/petac_pump.gds (make pump-netlist
 #                 extracts it for the converter benches)
 #   make crossings  each block's shortest bench at the crossing corners
@@ -14,7 +15,7 @@
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sweep test pytest tables plots crossings clean
+.PHONY: all sweep test pytest tables plots model-plots crossings clean
 all: sweep
 
 include rtl/rtl.mk
@@ -40,6 +41,9 @@ tables:
 plots: rtl pump-netlist
 	$(SIGNOFF) sim signoff/petac.toml convtime --corner tt
 	python3 doc/plots/plot_conversion.py build/signoff/petac.sim.convtime/spec/convtime/tt/conversion.txt doc/plots/conversion_tt.png
+
+model-plots:
+	python3 doc/plots/plot_model.py build/signoff/petac/spec/model/tt/model_curves.json build/signoff/petac/spec/values.csv doc/plots
 
 CROSSING_BENCHES := pfd_block pump_block bias_block cdac_block comp_block
 CROSSING_CORNERS := slow_cold_hv fast_hot_lv fast_cold ss_bcs ff_wcs

@@ -3,9 +3,9 @@
 * over the whole period 113-313 ns, with CLK running from 102 ns (before it
 * CLK only costs simulation time). VDD's power includes the 10 uA IBIAS.
 * Each reference is taken at its source, so its series resistance counts.
-* The SAR logic runs in d_cosim and draws no current: until its netlist is
-* simulated as cells, total_with_logic_estimate_uw adds ~100 uW for it
-* (about 40 flip-flops at 160 MHz).
+* The SAR logic runs in d_cosim and draws no current from VDDD here: the
+* post script (benches/power_total.py) adds its power from the synthesised
+* netlist on the kit's cells at a 5 MS/s activity and prints total_uw.
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
 .param tclk=6.25n
@@ -36,14 +36,12 @@ let uvdd = avdd*1e6
 let uvcm = avcm*1e6
 let uvrp = avrp*1e6
 let uvrn = avrn*1e6
-let withlogic = total + 100
 let vh = v(vdd)[0]/2
 meas tran nvalid when v(valid)=$&vh rise=1
 echo "vdd_uw = $&uvdd"
 echo "vcm_uw = $&uvcm"
 echo "vrefp_uw = $&uvrp"
 echo "vrefn_uw = $&uvrn"
-echo "total_uw = $&total"
-echo "total_with_logic_estimate_uw = $&withlogic"
+echo "analog_uw = $&total"
 .endc
 .end

@@ -5,8 +5,10 @@ Prints 'name = value' lines for signoff; a failed simulation or measurement
 prints no figure and exits non-zero.
 """
 
+import json
 import os
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -101,8 +103,24 @@ def main():
         "jitter_ps": jitter * 1e12,
         "quantization_ps": lsb / np.sqrt(12) * 1e12,
     })
+    write_curves(env, nominal, fine, spread, fine_spread)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+
+
+def write_curves(env, nominal, fine, spread, fine_spread):
+    """The curves behind the figures, for the datasheet's plots (doc/plots/plot_model.py)."""
+    dnl, inl, lsb, ks, edges = linearity(nominal, T_LOW, T_HIGH)
+    t = np.linspace(0, 24e-9, 961)
+    curves = {
+        "corner": env["SIGNOFF_CORNER"],
+        "transfer": {"t_ns": (t * 1e9).tolist(), "code": nominal.code(t).tolist()},
+        "linearity": {"code": ks.tolist(), "dnl": dnl.tolist(), "inl": inl.tolist(), "lsb_ps": lsb * 1e12},
+        "precision": {"t_ns": [x * 1e9 for x in PRECISION_POINTS], "ps": (spread * 1e12).tolist()},
+        "fine_precision": {"t_ns": [x * 1e9 for x in FINE_POINTS], "ps": (fine_spread * 1e12).tolist()},
+        "i_up_ua": {"22": nominal.i_up * 1e6, "63": fine.i_up * 1e6},
+    }
+    Path(env["SIGNOFF_DIR"], "model_curves.json").write_text(json.dumps(curves))
 
 
 if __name__ == "__main__":

@@ -1,0 +1,50 @@
+# petac_sar on ihp-sg13g2: the stock flow's design configuration
+# PETAC_ROOT (the project) and PETAC_FLOW (this folder) come from run_flow.sh.
+
+export DESIGN_NAME     = petac_sar
+export DESIGN_NICKNAME = petac_sar
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(PETAC_ROOT)/rtl/petac_sar.sv
+export SDC_FILE           = $(PETAC_FLOW)/petac_sar.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+# The flow repairs one corner unless it is given both
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_slow_1p08V_125C.lib
+export FAST_LIB_FILES = $(PLATFORM_DIR)/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
+
+# About 280 cells from synthesis. Pins on the top and bottom edges only: a
+# pin at the side (clk, Metal3) kept one spacing violation to VDD through
+# nineteen router iterations.
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.60
+export PLACE_PINS_ARGS  = -exclude left:* -exclude right:*
+
+# The port budgets count from the built tree: repair after it, with the SDC
+# sourced again (post_cts.tcl). LATCH gets a delay cell there; the setup
+# margin makes the repair speed up CMP's path, which pays for it.
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(PETAC_FLOW)/post_cts.tcl
+export PETAC_SDC              = $(PETAC_FLOW)/petac_sar.sdc
+export PETAC_LATCH_DELAY_CELL = sg13g2_dlygate4sd3_1
+export HOLD_SLACK_MARGIN      = 0.05
+export SETUP_SLACK_MARGIN     = 0.3
+export TNS_END_PERCENT        = 100
+
+# Liberty's fanout limit of 8 binds the tree's leaves; the root needs a
+# buffer distance
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+
+# The platform's tracks miss the cells' grid (make_tracks.tcl), and a
+# routing adjustment of 0.3 (fastroute.tcl)
+export MAKE_TRACKS   = $(PETAC_FLOW)/make_tracks.tcl
+export FASTROUTE_TCL = $(PETAC_FLOW)/fastroute.tcl
+
+# Fill without decaps, placed before detailed routing so that the router
+# sees them
+export FILL_CELLS          = sg13g2_fill_1 sg13g2_fill_2
+export PRE_DETAIL_ROUTE_TCL = $(PETAC_FLOW)/pre_route_fill.tcl
+
+export OR_SEED = 1
