@@ -26,7 +26,7 @@ RP2 g2 p2 1k
 RP1 g1 p1 1k
 RP0 g0 p0 1k
 
-XB vdd 0 ibias p5 p4 p3 p2 p1 p0 ipb vcasp vcasn vbnc petac_bias
+XB vdd 0 ibias p5 p4 p3 p2 p1 p0 ipb vcasp vcasn vbnc vbd petac_bias
 VIP ipb ipump 0
 
 * the load: the pump with its gate filters, U on (P source into OUTP)
@@ -49,6 +49,7 @@ let ibias_ua = i(vib)*1e6
 let vcn = v(vcasn)
 let vcp = v(vdd) - v(vcasp)
 let vn = v(vbnc)
+let vd = v(vbd)
 let vpin = v(ibias)
 let e22 = 100*(ip22/22 - 1)
 echo "ipump_ua = $&ip22"
@@ -58,6 +59,7 @@ echo "ibias_pin_v = $&vpin"
 echo "vcasn_v = $&vcn"
 echo "vdd_minus_vcasp_v = $&vcp"
 echo "vbnc_v = $&vn"
+echo "vbd_v = $&vd"
 
 * PCODE 5 (000101): the 100 ps end
 alter vp4 dc = 0

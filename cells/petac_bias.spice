@@ -24,7 +24,7 @@ XMU XU G VDD VDD sg13_lv_pmos w={2e-6*n} l=1u ng={n}   ; n units, same density a
 XMC IPUMP VCASP XU VDD sg13_lv_pmos w={2e-6*n} l=0.5u ng={n} ; n cascode units
 .ends petac_bias_bit
 
-.subckt petac_bias VDD VSS IBIAS PCODE5 PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 IPUMP VCASP VCASN VBNC
+.subckt petac_bias VDD VSS IBIAS PCODE5 PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 IPUMP VCASP VCASN VBNC VBD
 * ---- input: cascoded diode ----
 * The cascodes' gate is the pin and the lower devices' gate sits one
 * resistor drop below it, so every lower device has the same Vds whatever
@@ -62,4 +62,10 @@ XMNVB VBNC VBNC VSS VSS sg13_lv_nmos w=4u l=1u   ; the comparator's tail unit (i
 XMNCP XCP NB VSS VSS sg13_lv_nmos w=4u l=2u          ; copy of the input unit: 10 uA
 XMNCPC VCASP IBIAS XCP VSS sg13_lv_nmos w=20u l=1u ng=4   ; its cascode, as XMNIC
 XMPCP VCASP VCASP VDD VDD sg13_lv_pmos w=3u l=1u   ; W/L 3 at 10 uA: |Vgs| ~0.63 V at tt (bias_block)
+* VBD: 10 uA into the NMOS diode that the PFD's delay sinks copy. The PMOS
+* units are cascoded at VCASP, so the diode's current, and with it every
+* delay of the PFD, does not follow VDD (design review D4).
+XMPBD XBD PG VDD VDD sg13_lv_pmos w=20u l=1u ng=10    ; ten reference units: 10 uA
+XMPBDC VBD VCASP XBD VDD sg13_lv_pmos w=20u l=0.5u ng=10 ; cascode, as in every DAC bit
+XMNBD VBD VBD VSS VSS sg13_lv_nmos w=8u l=4u ng=2     ; the PFD's sink unit (its fixed interface): long, low Vdsat
 .ends petac_bias

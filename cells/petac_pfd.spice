@@ -1,6 +1,8 @@
 * petac_pfd: phase-frequency detector with a delayed-clock edge choice and a turn-on delay
 * Static logic of sg13_lv devices, L = 0.13 um; unit inverter Wn 0.5 um,
 * Wp 1.0 um (PMOS about half the NMOS current per um: sizing/tables).
+* The CLK delay and the turn-on delay are capacitor ramps at currents copied
+* from the bias bank's VBD (10 uA a unit), so they follow C/I, not the gates.
 
 * ---- gates (local to this block) ----
 .subckt petac_pfd_inv VDD VSS A Y wn=0.5u wp=1.0u
@@ -8,18 +10,34 @@ XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u   ; pull-up, 2x NMOS width for equal
 XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u   ; pull-down
 .ends petac_pfd_inv
 
-* Slow delay inverter: L = 0.26 um halves the current per um, so a tap of
-* 0.25 ns needs half the stages of a minimum chain (fewer edges to skew).
-.subckt petac_pfd_dinv VDD VSS A Y
-XMP Y A VDD VDD sg13_lv_pmos w=1.0u l=0.26u   ; 2x NMOS width, long L for ~50 ps a stage
-XMN Y A VSS VSS sg13_lv_nmos w=0.5u l=0.26u   ; long L for ~50 ps a stage
-.ends petac_pfd_dinv
+* Tap: an NMOS against a 2.5 uA pull-up from VBP switches Y near the NMOS
+* threshold, whatever VDD, so a ramp's X need not rise to VDD/2; once Y
+* falls a PMOS from VDD pulls X up, so the edge regenerates. PRE (low while
+* CLK is low) resets Y at once.
+.subckt petac_pfd_tap VDD VSS VBP PRE X Y
+XMP Y VBP VDD VDD sg13_lv_pmos w=0.5u l=2u    ; the VBP diode's copy: 2.5 uA
+XMN Y X VSS VSS sg13_lv_nmos w=1u l=0.13u     ; threshold near Vtn
+XMF X Y VDD VDD sg13_lv_pmos w=0.3u l=0.13u   ; feedback, weaker than the ramp's reset
+XMS Y PRE VDD VDD sg13_lv_pmos w=0.5u l=0.13u ; reset while CLK is low
+.ends petac_pfd_tap
 
-.subckt petac_pfd_nand2 VDD VSS A B Y
-XMPA Y A VDD VDD sg13_lv_pmos w=1.0u l=0.13u  ; parallel pull-ups, unit width
-XMPB Y B VDD VDD sg13_lv_pmos w=1.0u l=0.13u
-XMNA Y A NX VSS sg13_lv_nmos w=1.0u l=0.13u   ; two in series: 2x unit width
-XMNB NX B VSS VSS sg13_lv_nmos w=1.0u l=0.13u
+* Delay ramp: R is precharged to VDD while CLK is low and falls at the
+* line's sink current once steered; X rises once R is a PMOS threshold below
+* VDD. R's capacitor hangs from VDD and the detector's source is VDD, so
+* the swing to the threshold does not depend on VDD: C/I and |Vgs| set the
+* delay (design review D4).
+.subckt petac_pfd_ramp VDD VSS VBP PRE RST R X c=2u
+XMP R PRE VDD VDD sg13_lv_pmos w=0.3u l=0.13u ; precharge, small: little gate kick
+XC R VDD cap_cmim w={c} l={c}                 ; to VDD, not to VSS
+XMPD X R VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; detector: wide, fires near |Vtp|
+XMR X RST VSS VSS sg13_lv_nmos w=0.5u l=0.13u ; reset while CLK is low
+.ends petac_pfd_ramp
+
+.subckt petac_pfd_nand2 VDD VSS A B Y wn=1u wp=1u
+XMPA Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u  ; parallel pull-ups, unit width
+XMPB Y B VDD VDD sg13_lv_pmos w={wp} l=0.13u
+XMNA Y A NX VSS sg13_lv_nmos w={wn} l=0.13u   ; two in series: 2x unit width
+XMNB NX B VSS VSS sg13_lv_nmos w={wn} l=0.13u
 .ends petac_pfd_nand2
 
 .subckt petac_pfd_nor2 VDD VSS A B Y
@@ -64,7 +82,7 @@ XIQ2 VDD VSS QN Q petac_pfd_inv wn=2u wp=4u   ; drives two gates and a wire
 .ends petac_pfd_dff
 
 * ---- the detector ----
-.subckt petac_pfd VDD VSS HIT CLK ARM_N HIT_EN U D DONE STOP
+.subckt petac_pfd VDD VSS HIT CLK ARM_N HIT_EN VBD U D DONE STOP
 * input buffers: identical on HIT and CLK so their edges see the same delay
 XBH1 VDD VSS HIT HITB petac_pfd_inv
 XBH2 VDD VSS HITB HITI petac_pfd_inv wn=1u wp=2u
@@ -75,33 +93,37 @@ XBC2 VDD VSS CLKB CLKI petac_pfd_inv wn=1u wp=2u
 XAR1 VDD VSS ARM_N CLR petac_pfd_inv wn=1u wp=2u     ; drives four flip-flops
 XAR2 VDD VSS CLR CLRB petac_pfd_inv wn=1u wp=2u
 
-* CLK delay line. Mid tap after 7 slow stages (~0.53 ns from CLK at tt with
-* the buffers): a hit is taken by a CLK edge if it reaches the arm flip-flop
-* before the mid tap, i.e. up to ~0.15-0.2 ns after that CLK edge at every
-* corner, so hits 0-200 ps before an edge are all clear of the wrap. End tap
-* 7 slow stages later (~0.47 ns): twice the arm flip-flop's clock-to-Q
-* (0.22 ns at tt, pfd_block), so a metastable arm flip-flop has ~0.2 ns more
-* to resolve before the stop flip-flop samples it (slow stages: ~67 ps each
-* at tt, sizing/tables/inv_delay.csv gives 22 ps for an L = 0.13 um
-* inverter at light load). The mid tap's count is odd (one inverter restores
-* the sense), the end tap's even (two inverters buffer it).
-XD1 VDD VSS CLKI CD1 petac_pfd_dinv
-XD2 VDD VSS CD1 CD2 petac_pfd_dinv
-XD3 VDD VSS CD2 CD3 petac_pfd_dinv
-XD4 VDD VSS CD3 CD4 petac_pfd_dinv
-XD5 VDD VSS CD4 CD5 petac_pfd_dinv
-XD6 VDD VSS CD5 CD6 petac_pfd_dinv
-XD7 VDD VSS CD6 CD7 petac_pfd_dinv
-XD8 VDD VSS CD7 CD8 petac_pfd_dinv
-XD9 VDD VSS CD8 CD9 petac_pfd_dinv
-XD10 VDD VSS CD9 CD10 petac_pfd_dinv
-XD11 VDD VSS CD10 CD11 petac_pfd_dinv
-XD12 VDD VSS CD11 CD12 petac_pfd_dinv
-XD13 VDD VSS CD12 CD13 petac_pfd_dinv
-XD14 VDD VSS CD13 CD14 petac_pfd_dinv
-XTM VDD VSS CD7 CKMID petac_pfd_inv           ; mid tap, rising with CLK
-XTE VDD VSS CD14 CKEND_N petac_pfd_inv        ; end tap
-XTE2 VDD VSS CKEND_N CKEND petac_pfd_inv
+* local bias: VBD filtered against the sinks' switching; VBP, a PMOS gate
+* that tracks VDD, for the taps' pull-ups and the turn-on detector's load;
+* VBT for the turn-on sink
+XRBD VBD VBDF VSS rhigh w=0.5u l=6u           ; ~10-20 kohm: pole near 10 MHz
+XCBD VBDF VSS cap_cmim w=16u l=16u            ; ~0.4 pF and ~1 pF of sink gates
+XMB1 VBP VBDF VSS VSS sg13_lv_nmos w=2u l=4u ; quarter unit: 2.5 uA
+XMBP VBP VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ; PMOS diode, 2.5 uA: VBP ~0.75 V under VDD
+XCBP VBP VDD cap_cmim w=4u l=4u               ; holds VBP to VDD at speed
+XMB3 VBT VBP VDD VDD sg13_lv_pmos w=0.5u l=2u ; 2.5 uA
+XMBT VBT VBT VSS VSS sg13_lv_nmos w=0.5u l=1u ; the turn-on sink's unit, dense: little drain
+XCBT VBT VSS cap_cmim w=12u l=12u             ; holds VBT against the sink's drain kick
+
+* CLK delay line: one sink of two VBD units (20 uA) and two ramps. The sink
+* always runs, steered into VDD while CLK is low, out of the first ramp once
+* CLK rises, then out of the second once the first has fired, so no node
+* below a ramp is charged when it starts. The mid tap clocks the arm
+* flip-flop: a hit is taken by a CLK edge if its HITQ is there before the
+* mid tap. The end tap clocks the stop flip-flop at least twice the arm
+* flip-flop's clock-to-Q later, the time that a metastable arm flip-flop
+* has to resolve. Each tap leaves its ramp through a threshold inverter and
+* one plain inverter: gate delay follows VDD, so as few gates as possible.
+XMLS LD VBDF VSS VSS sg13_lv_nmos w=16u l=4u ng=4   ; two copies of the VBD diode
+XMLY VDD CLKB LD VSS sg13_lv_nmos w=2u l=0.13u      ; into VDD while CLK is low
+XMLW1 R1 M1 LD VSS sg13_lv_nmos w=2u l=0.13u        ; out of the first ramp until it fires
+XMLW2 R2 CKMID LD VSS sg13_lv_nmos w=2u l=0.13u     ; then out of the second
+XR1 VDD VSS VBP CLKI CLKB R1 X1 petac_pfd_ramp c=2u
+XTM1 VDD VSS VBP CLKI X1 M1 petac_pfd_tap
+XTM2 VDD VSS M1 CKMID petac_pfd_inv wn=1u wp=2u     ; mid tap: arm clock, second steer
+XR2 VDD VSS VBP CLKI CLKB R2 X2 petac_pfd_ramp c=3u
+XTE1 VDD VSS VBP CLKI X2 M2 petac_pfd_tap
+XTE2 VDD VSS M2 CKEND petac_pfd_inv wn=1u wp=2u     ; end tap: stop clock
 
 * hit enable: the hit flip-flop takes HIT_EN OR HITQ, so HIT_EN low blanks a
 * new hit before a refresh (design review D1) but never clears one taken
@@ -113,21 +135,31 @@ XFH VDD VSS HED HITI CLR CLRB HITQ petac_pfd_dff       ; hit flip-flop
 XFA VDD VSS HITQ CKMID CLR CLRB ARMQ petac_pfd_dff     ; arm flip-flop, mid tap
 XFS VDD VSS ARMQ CKEND CLR CLRB STOPQ petac_pfd_dff    ; stop flip-flop, end tap
 
-* DONE: hit AND stop, delayed by the turn-on time T_on and latched in a NAND
-* set-reset latch (set by the delayed BOTHN low, reset by CLRB low). T_on is
-* the NAND, two inverters, the latch and the output gates: ~0.25 ns at tt.
-XDA VDD VSS HITQ STOPQ BOTHN petac_pfd_nand2
-XDT1 VDD VSS BOTHN DT1 petac_pfd_inv           ; two plain stages: polarity kept,
-XDT2 VDD VSS DT1 SETN petac_pfd_inv            ; T_on trimmed to ~0.25 ns
-XDL1 VDD VSS SETN DONEB DONEQ petac_pfd_nand2   ; DONEQ = 1 once set
-XDL2 VDD VSS CLRB DONEQ DONEB petac_pfd_nand2   ; DONEB = 0 once set; CLRB low clears
-XDN VDD VSS DONEQ DONEN petac_pfd_inv wn=1u wp=2u ; drives both output gates
-XDO VDD VSS DONEN DONE petac_pfd_inv wn=1u wp=2u  ; to the logic's bridge
+* DONE: hit AND stop, delayed by the turn-on time T_on. RT is precharged
+* while either flip-flop is clear and falls at 20 uA from VDD once both are
+* set; XT rises when XTND, on RT, carries less than its 80 uA load. RT's
+* swing to there, VDD less ~0.6 V, is largest at fast_hot, where the gates
+* after it are fastest, so T_on spreads less than a gate chain (1.3x over
+* the corners against 2.2x, pfd_block). Nothing holds a static current: XT
+* is pulled low by XTND until RT falls, and the load only conducts once STOP
+* is set, until RT is gone. DONE stays set until ARM_N clears both.
+XTPH RT HITQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u   ; precharge, one per input
+XTPS RT STOPQ VDD VDD sg13_lv_pmos w=0.5u l=0.13u
+XTNH RT HITQ TN1 VSS sg13_lv_nmos w=1u l=0.13u     ; starved NAND: hit and stop
+XTNS TN1 STOPQ TN2 VSS sg13_lv_nmos w=1u l=0.13u
+XTNB TN2 VBT VSS VSS sg13_lv_nmos w=4u l=1u       ; eight VBT units: 20 uA, little drain
+XCT RT VSS cap_cmim w=1.14u l=1.14u                ; minimum MIM, ~2 fF, and ~4 fF of devices
+XTND XT RT VSS VSS sg13_lv_nmos w=2u l=0.13u       ; detector: lets go at ~0.6 V
+XTPL LT VBP VDD VDD sg13_lv_pmos w=16u l=2u ng=4 ; load, 32 quarter units: 80 uA
+XTPW XT STOPN LT VDD sg13_lv_pmos w=2u l=0.13u     ; load on only once STOP is set
+XTPD VDD HITDN VDD VDD sg13_lv_pmos w=2u l=0.13u   ; dummy: same load on HITDN
+XDN VDD VSS XT DONEN petac_pfd_inv wn=2u wp=4u     ; drives both output gates: T_on
+XDO VDD VSS DONEN DONE petac_pfd_inv              ; to the logic's bridge, light on DONEN
 
 * U and D: identical NAND + inverter, identical loads
-XUN VDD VSS HITQ DONEN UN petac_pfd_nand2
+XUN VDD VSS HITQ DONEN UN petac_pfd_nand2 wp=2u   ; U's fall from DONEN is in T_on
 XUO VDD VSS UN U petac_pfd_inv wn=2u wp=4u        ; 4x unit: drives the pump's switch drivers
-XDNA VDD VSS STOPQ DONEN DN petac_pfd_nand2
+XDNA VDD VSS STOPQ DONEN DN petac_pfd_nand2 wp=2u ; same as U's
 XDO2 VDD VSS DN D petac_pfd_inv wn=2u wp=4u       ; same as U's
 
 * STOP port (second review, case 3) and the matching dummy load on HITQ

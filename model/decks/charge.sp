@@ -49,7 +49,7 @@ VB2 b2 0 0
 VB1 b1 0 0
 VB0 b0 0 0
 
-XPFD vdd 0 hit_pin clk_pin arm_n hit_en u d done stop petac_pfd
+XPFD vdd 0 hit_pin clk_pin arm_n hit_en vbd u d done stop petac_pfd
 CDONE done 0 5f
 CSTOP stop 0 10f
 
