@@ -1,12 +1,13 @@
 * rearm: a hit in the re-arm cycle (design review R5)
 * Hit A comes ~0.4 ns before READY returns (it must be ignored), hit B ~0.4 ns
 * after it; B's interval is conversion 1's (5.24 ns), so its code must be
-* the same. READY's time is convtime's, 144.4 ns after the stop edge.
+* the same. READY's time is convtime's, 144.4 ns after the stop edge with
+* the logic's delay at 10 ps, plus the corner's t_logic (cells/petac_sar.spice).
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-.param tclk=6.25n e0=114.5n tr1={114.5n+6.25n+144.36n}
+.param tclk=6.25n e0=114.5n tr1={114.5n+6.25n+144.36n+t_logic-10p}
 VCLK0 clk ck1 pulse(0 {vdd} {e0-2*tclk} 30p 30p 3.095n {tclk} 4)
-VCLK1 ck1 0 pulse(0 {vdd} {e0+23*tclk} 30p 30p 3.095n {tclk} 4)
+VCLK1 ck1 0 pulse(0 {vdd} {e0+23*tclk+t_logic-10p} 30p 30p 3.095n {tclk} 4)   ; B 5.24 ns before its edge, as hit 0
 VHIT0 hit ht1 pulse(0 {vdd} {e0+1.01n} 30p 30p 5n 1 1)
 VHITA ht1 ht2 pulse(0 {vdd} {tr1-0.4n} 30p 30p 0.5n 1 1)
 VHITB ht2 0 pulse(0 {vdd} {tr1+0.4n} 30p 30p 5n 1 1)

@@ -12,7 +12,10 @@
 * timing table).
 .include benches/tdc_fixture.inc
 .include benches/tdc_pcode22.inc
-.param tclk=6.25n tn0=8.84n dt=5.5n
+* tn0 is the first falling edge's effect at the logic's outputs: 8.84 ns
+* with the logic's delay at 10 ps, plus the corner's t_logic
+* (cells/petac_sar.spice, csparam t_logic for the measures below).
+.param tclk=6.25n tn0={8.84n+t_logic-10p} dt=5.5n
 .param thr={114.5n-dt} tha={tn0+291*tclk-0.5n} thb={tn0+566*tclk+1n}
 .param ter={thr+dt} tea={tha+dt} teb={thb+1n}
 VCLKR clk ck1 pulse(0 {vdd} {ter-2*tclk} 30p 30p 3.095n {tclk} 4)
@@ -32,7 +35,7 @@ option reltol=5e-4
 save v(vdd) v(stop) v(valid) v(ready) v(code) v(xtdc.arm_n) v(xtdc.hit_en) v(xtdc.done)
 tran 50p 3581n 0 500p
 let vh = v(vdd)[0]/2
-let tk = 8.84n
+let tk = 8.84n + t_logic - 10p
 let tc = 6.25n
 
 * R: STOP, VALID at k = 33, READY at k = 40

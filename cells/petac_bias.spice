@@ -20,8 +20,8 @@ XIB VDD VSS PN PB petac_bias_inv
 XTN G PB PG VSS sg13_lv_nmos w=0.3u l=0.13u        ; passes PG, no DC current
 XTP G PN PG VDD sg13_lv_pmos w=0.3u l=0.26u        ; long: less leakage into PG when off
 XPU G PB VDD VDD sg13_lv_pmos w=0.3u l=0.26u       ; off: gate to VDD
-XMU XU G VDD VDD sg13_lv_pmos w={2e-6*n} l=1u ng={n}   ; n units, same density as the reference
-XMC IPUMP VCASP XU VDD sg13_lv_pmos w={2e-6*n} l=0.5u ng={n} ; n cascode units
+XMU XU G VDD VDD sg13_lv_pmos w={4e-6*n} l=2u ng={n}   ; n units, same density as the reference
+XMC IPUMP VCASP XU VDD sg13_lv_pmos w={2e-6*n} l=0.5u ng={n} ; n cascode units (their noise hardly reaches IPUMP)
 .ends petac_bias_bit
 
 .subckt petac_bias VDD VSS IBIAS PCODE5 PCODE4 PCODE3 PCODE2 PCODE1 PCODE0 IPUMP VCASP VCASN VBNC VBD
@@ -31,13 +31,17 @@ XMC IPUMP VCASP XU VDD sg13_lv_pmos w={2e-6*n} l=0.5u ng={n} ; n cascode units
 * its drain does.
 XRIN IBIAS NB VSS rhigh w=0.5u l=4u              ; 9-18 kohm: cascode Vds 0.12-0.18 V
 XMNIC NB IBIAS XI VSS sg13_lv_nmos w=20u l=1u ng=4   ; cascode
-XMNI XI NB VSS VSS sg13_lv_nmos w=4u l=2u            ; input unit, Vds 0.24-0.27 V
+XMNI XI NB VSS VSS sg13_lv_nmos w=8u l=4u            ; input unit, Vds 0.24-0.27 V; 32 um2 for flicker noise
 * ---- PMOS reference: ten 1 uA units ----
-XMNR XR NB VSS VSS sg13_lv_nmos w=4u l=2u            ; 1:1 copy of the input unit
+* The reference and the input chain are common to every DAC unit, so their
+* flicker noise reaches IPUMP, and both pump outputs, whole: L = 2 um PMOS
+* units (4 x 2 um) and a 4 um input unit cut the pump's noise at 20 ns
+* from 14.3 to 11.7 ps (the model's pump22 .noise at tt).
+XMNR XR NB VSS VSS sg13_lv_nmos w=8u l=4u            ; 1:1 copy of the input unit
 XMNRC PG IBIAS XR VSS sg13_lv_nmos w=20u l=1u ng=4   ; its cascode, as XMNIC
 * Wide-swing reference: gate from the top of its cascode, the cascode at
 * VCASP as in every DAC bit, so reference and DAC units share one Vsd.
-XMPR XRP PG VDD VDD sg13_lv_pmos w=20u l=1u ng=10     ; ten units: |Vgs| 0.36-0.51 V, Vsd 0.17-0.21 V
+XMPR XRP PG VDD VDD sg13_lv_pmos w=40u l=2u ng=10     ; ten units: |Vgs| 0.36-0.51 V, Vsd 0.17-0.21 V
 XMPRC PG VCASP XRP VDD sg13_lv_pmos w=20u l=0.5u ng=10 ; cascode, ten units
 XCPG PG VDD cap_cmim w=26u l=26u                      ; ~1 pF: keeps switch kicks off the DAC gates
 * ---- the current DAC ----
@@ -50,22 +54,22 @@ XB0 VDD VSS PCODE0 PG VCASP IPUMP petac_bias_bit n=1
 * ---- cascode gates ----
 * VCASN: 10 uA (ten PMOS units) into an NMOS diode, W/L = 1/1.5: ~0.55 V, so
 * the pump's NMOS mirrors keep ~0.17 V of Vds under their cascodes.
-XMPCN VCASN PG VDD VDD sg13_lv_pmos w=20u l=1u ng=10   ; ten reference units: 10 uA
+XMPCN VCASN PG VDD VDD sg13_lv_pmos w=40u l=2u ng=10   ; ten reference units: 10 uA
 XMNCN VCASN VCASN VSS VSS sg13_lv_nmos w=1u l=1.5u   ; W/L 1/1.5 at 10 uA: Vgs ~0.55 V at tt (bias_block)
 * VBNC: its own 10 uA diode, the exact device that the comparator mirrors,
 * fed from the PMOS reference: the comparator's tail line is kept off the
 * input pin's line.
-XMPVB VBNC PG VDD VDD sg13_lv_pmos w=20u l=1u ng=10   ; ten reference units: 10 uA
+XMPVB VBNC PG VDD VDD sg13_lv_pmos w=40u l=2u ng=10   ; ten reference units: 10 uA
 XMNVB VBNC VBNC VSS VSS sg13_lv_nmos w=4u l=1u   ; the comparator's tail unit (its fixed interface)
 * VCASP: 10 uA (an IBIAS copy) out of a PMOS diode, W/L = 3/1: VDD - ~0.62 V,
 * so the pump's PMOS mirrors keep ~0.15 V of Vsd over their cascodes.
-XMNCP XCP NB VSS VSS sg13_lv_nmos w=4u l=2u          ; copy of the input unit: 10 uA
+XMNCP XCP NB VSS VSS sg13_lv_nmos w=8u l=4u          ; copy of the input unit: 10 uA
 XMNCPC VCASP IBIAS XCP VSS sg13_lv_nmos w=20u l=1u ng=4   ; its cascode, as XMNIC
 XMPCP VCASP VCASP VDD VDD sg13_lv_pmos w=3u l=1u   ; W/L 3 at 10 uA: |Vgs| ~0.63 V at tt (bias_block)
 * VBD: 10 uA into the NMOS diode that the PFD's delay sinks copy. The PMOS
 * units are cascoded at VCASP, so the diode's current, and with it every
 * delay of the PFD, does not follow VDD (design review D4).
-XMPBD XBD PG VDD VDD sg13_lv_pmos w=20u l=1u ng=10    ; ten reference units: 10 uA
+XMPBD XBD PG VDD VDD sg13_lv_pmos w=40u l=2u ng=10    ; ten reference units: 10 uA
 XMPBDC VBD VCASP XBD VDD sg13_lv_pmos w=20u l=0.5u ng=10 ; cascode, as in every DAC bit
 XMNBD VBD VBD VSS VSS sg13_lv_nmos w=8u l=4u ng=2     ; the PFD's sink unit (its fixed interface): long, low Vdsat
 .ends petac_bias

@@ -1,10 +1,11 @@
 * petac_sar: the SAR control logic of petac (rtl/petac_sar.sv), run as RTL in
 * ngspice's XSPICE d_cosim with Icarus Verilog (ivlng), between bridges.
 *
-* The logic runs in d_cosim and draws no supply current: VDD connects to
-* nothing, VSS is the reference of the bridges, and the levels follow the
-* parameter vdd (signoff sets it for each corner), not the VDD node. The
-* logic's power is the budget's estimate until it is simulated as cells.
+* The logic runs in d_cosim and draws no supply current: VDD (VDDD in
+* petac_tdc) connects to nothing, VSS is the reference of the bridges, and
+* the levels follow the parameter vdd (signoff sets it for each corner), not
+* the VDD node. The power bench adds the logic's power from its placed
+* netlist on the kit's cells (flow/logic_power.sh).
 *
 * Build first: make rtl (rtl/rtl.mk) writes build/rtl/petac_sar_cosim.vvp.
 * The path is written with $ROOT, which signoff replaces by the project's root
@@ -22,6 +23,15 @@
 * take their charge from VDD. A block that needs a real edge or a real supply
 * current from these lines buffers them with its own inverters.
 
+* Logic delay (second review, case S1): the routed netlist's delays from
+* CLKC to B, LATCH and the control lines (flow/run_flow.sh, flow/README.md)
+* are 0.88-1.18 ns at the slow corner (1.08 V) and 0.39-0.53 ns at the fast
+* one (1.32 V). The logic's model takes 1.0 ns and 0.45 ns for every output,
+* and at tt, which the flow does not time, their mean. One delay for all
+* keeps B 3.125 ns ahead of LATCH, 0.15 ns less than routed at slow.
+.param t_logic = {vdd < 1.14 ? 1.0n : (vdd > 1.26 ? 0.45n : 0.72n)}
+.csparam t_logic = {t_logic}
+
 .subckt petac_sar VDD VSS CLKC EN DONE CMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0
 + RST_TOP LATCH ARM_N HIT_EN CODE9 CODE8 CODE7 CODE6 CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + VALID READY
@@ -35,11 +45,11 @@ ain [%vd(CLKC VSS) %vd(EN VSS) %vd(DONE VSS) %vd(CMP VSS)] [d_clk d_en d_done d_
 * significant bit first, in the order of this subcircuit's ports. The wrapper
 * petac_sar_cosim sends B5 and RST_TOP inverted, so that the operating point,
 * where d_cosim holds every output at 0, is the reset state (RST_TOP 1, B 32):
-* the ~ below inverts them back. 10 ps from the logic's event to the bridge.
+* the ~ below inverts them back. t_logic from the logic's event to the bridge.
 asar [d_clk d_en d_done d_cmp]
 + [d_b9 d_b8 d_b7 d_b6 ~d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 ~d_rst_top d_latch d_arm_n d_hit_en
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ready] sar_logic
-.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/petac_sar_cosim.vvp"] delay=10p
+.model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/petac_sar_cosim.vvp"] delay={t_logic}
 
 * Outputs: 0 to vdd in 25 ps (10-90% about 20 ps), referred to VSS.
 aout [d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_rst_top d_latch d_arm_n d_hit_en

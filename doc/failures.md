@@ -121,9 +121,88 @@ said otherwise.
   spreads 1.45x (137 to 199 ps with an ideal drive, a scratch run), but the
   inverter after it, fed a slow ramp, added a gate-like delay that spread as
   much as the gates. Reverted to (1).
-- Not fixed yet: a delay referred to the bias bank (current-starved stages)
-  spreads with VDD and the capacitors only, and comes with the PFD's quiet
-  delay line. The row stays in signoff/pending.
+- Fix, attempt (4): T_on as a current ramp. RT is precharged to VDD and
+  falls at 20 uA from the bias bank's VBD line (a local dense sink, VBT)
+  once hit and stop are both set; a detector NMOS lets go at about 0.6 V
+  against an 80 uA load that only conducts once STOP is set. T_on is 260,
+  291, 288 and 340 ps at tt, slow_cold, slow_hot and fast_hot (pfd_block),
+  a 1.3x spread. The first sink of this kind, L = 4 um above the switches,
+  kicked VBD and left RT at 1.68 V (1.8 ns); a short L = 1 um copy of the
+  long diode spread 0.5x to 1.85x over the corners.
+
+## PFD delay line: a current-starved inverter follows VDD (review D4)
+- Seen: the old delay line moved the pump's interval by 1.26, 2.55, 2.49
+  and 0.73 ps per mV of VDD (ripple at tt, slow_cold, slow_hot, fast_hot,
+  on the PFD of commit cfeac4f).
+- Cause: a starved stage's delay is C VDD / 2 I, so it follows VDD
+  one-for-one, and every plain gate after a slow ramp adds about 1% per 1%
+  of supply. A switched sink charged the nodes below each ramp from VDD at
+  every start (-0.22 to -0.46 ps/mV a stage, a scratch run at tt), and
+  cascodes under the ramps ran out of headroom at slow_cold (-0.84 ps/mV).
+  A ramp-driven detector into a VDD/2 inverter gave -0.6 ps per 10 mV (tt).
+- Fix: one always-running 20 uA sink (two VBD units, no cascode) steered
+  into VDD while CLK is low, then out of the first ramp, then out of the
+  second; each ramp precharged to VDD with its capacitor to VDD and
+  detected by a PMOS from VDD, so VDD drops out of the swing; each tap a
+  threshold inverter against a VBP pull-up with regenerative feedback.
+  0.40, 0.63, 0.44 and 0.24 ps/mV at the four corners (ripple).
+- Left: the sink's noise gives 2.0-2.6 ps RMS of stop-edge jitter
+  (pfd_jitter, an estimate from .noise), over the precision budget's 2 ps
+  line; a denser sink halves it but takes the headroom that slow_cold needs
+  (signoff/pending).
+
+## Logic: power 4.6 times the estimate (review D7)
+- Seen: 465 uW at tt and 5 MS/s (flow/logic_power.sh: the placed netlist
+  with its clock tree, Icarus activity, OpenSTA), against the plan's 50 uW
+  and the review's ~100 uW; with the analog blocks the power row would read
+  about 1100 uW against 800.
+- Cause: every register is clocked every cycle at 160 MHz, through a tree
+  of 12 buffers, and each falling-edge register gets its own clock inverter
+  (the kit has no falling-edge flip-flop): registers 222 uW, clock network
+  207 uW.
+- Fix: in the RTL (see the entry below or signoff/pending).
+
+## Logic flow: B missed its 2.8 ns ahead of LATCH (second review, S1)
+- Seen: in the first routed run B reached the DAC 0.22 ns late at the slow
+  corner.
+- Cause: the LATCH gate sits two tree levels from the clock pin, B's
+  registers three levels and an inverter down, plus their clock-to-output.
+- Fix: a delay cell (sg13g2_dlygate4sd3_1) between the gate and LATCH's
+  port after the tree is built, and 0.3 ns of setup margin for the repair
+  (flow/post_cts.tcl): slack 0.144 ns at slow, 0.066 ns at fast. With 50%
+  utilisation and pins on two edges only, detailed routing also lost a
+  Metal3 spacing violation that had survived 19 iterations.
+
+## Model: the plates' map is not linear far from the threshold
+- Seen: bit weights taken as single steps from the reset (dac deck, tt)
+  gave bit 9 at 524 LSB against 512, an 8 LSB error at the MSB that
+  cdac_block's bit-9 row (within 0.31 LSB) does not show.
+- Cause: the comparator's input capacitance changes with the plate voltage,
+  so a step far from VCM reads about 2% large; the SAR decides only at the
+  threshold, where the map is the small-signal one.
+- Fix: the model takes each weight from its carry step at the threshold
+  (reset at 2^k - 1, then 2^k) and maps the charge deck's far-off readings
+  through a polynomial fitted to a walk over large words
+  (model/blocks.py). Bit 9 then reads 512.04 LSB.
+
+## Model: the pump's bias noise takes the precision over 15 ps
+- Seen: precision 17.5 ps at tt, worst at 20 ns, of which the pump's noise
+  is 14.4 ps (model, tt, .noise integrated from 1 Hz).
+- Cause: flicker noise below the gate filters' 100 kHz pole reaches every
+  pump output coherently. With IPUMP from an ideal source the pump's own
+  part is 2.2e-16 A2/Hz at 1 Hz of 7.3e-16 (a scratch .noise run); the rest
+  is the bias bank's reference and input chain, common to every DAC unit.
+- Attempt (1): the bank's PMOS reference and DAC units at L = 2 um
+  (4 x 2 um a unit) and its NMOS input chain at 8 x 4 um: the pump's noise
+  at 20 ns 12.1 ps, precision 15.7 ps at tt and 16.5 ps at slow_hot (model).
+  Larger still (8 x 4 um PMOS units) gave 11.7 ps (a scratch .noise run).
+- What is left: the spectrum below the filters' pole is not all flicker.
+  At 10 kHz it reads 1.0e-19 A2/Hz, three times the 1/f line, so white
+  noise of the bank's and the pump's diode-connected devices, passed up to
+  100 kHz, is about 60% of the variance at 20 ns. The next attempt is a
+  lower pole (20 kHz would bring the precision to about 13 ps at tt),
+  which makes t_PCODE five times longer, or diodes at a lower gm/I, which
+  for the pump's own diode means redrawing it.
 
 ## PFD bench: the second-hit check read the first pulse at the slow corners
 - Seen: second_hit_ignored 2.1 at slow_cold and slow_hot (pfd_block).
