@@ -25,11 +25,12 @@
 
 * Logic delay (second review, case S1): the routed netlist's delays from
 * CLKC to B, LATCH and the control lines (flow/run_flow.sh, flow/README.md)
-* are 0.88-1.18 ns at the slow corner (1.08 V) and 0.39-0.53 ns at the fast
-* one (1.32 V). The logic's model takes 1.0 ns and 0.45 ns for every output,
-* and at tt, which the flow does not time, their mean. One delay for all
-* keeps B 3.125 ns ahead of LATCH, 0.15 ns less than routed at slow.
-.param t_logic = {vdd < 1.14 ? 1.0n : (vdd > 1.26 ? 0.45n : 0.72n)}
+* are 1.29-1.71 ns at the slow corner (1.08 V) and 0.54-0.71 ns at the fast
+* one (1.32 V), clock gates included. The logic's model takes 1.6 ns and
+* 0.65 ns for every output, and at tt, which the flow does not time, about
+* their mean. One delay for all keeps B 3.125 ns ahead of LATCH, 0.2 ns less
+* than routed at slow.
+.param t_logic = {vdd < 1.14 ? 1.6n : (vdd > 1.26 ? 0.65n : 1.1n)}
 .csparam t_logic = {t_logic}
 
 .subckt petac_sar VDD VSS CLKC EN DONE CMP B9 B8 B7 B6 B5 B4 B3 B2 B1 B0

@@ -8,6 +8,10 @@ export PLATFORM        = ihp-sg13g2
 export VERILOG_FILES      = $(PETAC_ROOT)/rtl/petac_sar.sv
 export SDC_FILE           = $(PETAC_FLOW)/petac_sar.sdc
 export SYNTH_HDL_FRONTEND = slang
+# The RTL's clock gates and CMP's mux are the kit's cells under this define
+# (rtl/petac_sar.sv); without it they are models, for Icarus and checks
+# that read no Liberty
+export VERILOG_DEFINES    = -D SG13G2_CELLS
 
 # The flow repairs one corner unless it is given both
 export CORNERS        = slow fast
@@ -36,6 +40,10 @@ export TNS_END_PERCENT        = 100
 # buffer distance
 export CTS_CLUSTER_SIZE  = 8
 export CTS_BUF_DISTANCE  = 100
+# The smallest buffer for the tree: the gated nets carry at most eight
+# flip-flops each, and the tree is most of the logic's power (buf_4: 244 uW,
+# buf_1: 199 uW at tt, flow/logic_power.sh)
+export CTS_BUF_LIST      = sg13g2_buf_1
 
 # The platform's tracks miss the cells' grid (make_tracks.tcl), and a
 # routing adjustment of 0.3 (fastroute.tcl)

@@ -38,9 +38,11 @@ fail() {
 export POWER_DIR=$DIR TECH_LEF=$KIT/lef/sg13g2_tech.lef CELL_LEF=$KIT/lef/sg13g2_stdcell.lef
 export POWER_RC=$FLOW_HOME/platforms/ihp-sg13g2/setRC.tcl
 
-# Synthesis on the kit's cells at the typical corner
+# Synthesis on the kit's cells at the typical corner; the RTL takes the
+# kit's clock gates and CMP's mux by name under SG13G2_CELLS
 yosys -q -l "$DIR/synth.log" -p "
-    read_slang $ROOT/rtl/petac_sar.sv --top petac_sar
+    read_liberty -lib $LIB
+    read_slang -D SG13G2_CELLS $ROOT/rtl/petac_sar.sv --top petac_sar
     synth -top petac_sar -flatten
     dfflibmap -liberty $LIB
     abc -liberty $LIB -D 6250

@@ -25,10 +25,12 @@ enable that changes on the falling edge.
 | release (RST_TOP low, B = 32), then preset (B = 512) | 1 + 1 | 12.5 |
 | DONE to READY | 22.5 to 23.5 | 140.6 to 146.9 |
 | EN high to READY: two stages, SETTLE_CYCLES falling edges, boost 2, reset 5, release 1, preset 1 | SETTLE_CYCLES + 9.5 to + 10.5 | 72 to 78 at the default 2 |
-| armed with no DONE, then refresh | 256 | 1600 |
+| armed with no DONE, then refresh; READY and HIT_EN fall 5 cycles before it | 256 | 1600 |
 
-The bridges add about 45 ps to each of these (10 ps in, 10 ps in d_cosim,
-25 ps ramp out). The bias does not settle in SETTLE_CYCLES: it runs while EN
+The bridges add to each of these 10 ps in, t_logic in d_cosim and a 25 ps
+ramp out. t_logic is the routed logic's delay from the flow (flow/README.md):
+1.6 ns at the slow corners, 0.65 ns at fast_hot, 1.1 ns at tt
+(cells/petac_sar.spice). The bias does not settle in SETTLE_CYCLES: it runs while EN
 is low, and after power-up or a PCODE change EN must stay low for t_PCODE,
 60 us (the biasstep bench at slow_cold, design review R7).
 
@@ -61,12 +63,25 @@ is low, and after power-up or a PCODE change EN must stay low for t_PCODE,
   whatever the load. No supply current flows for the logic or for the gates
   that it drives.
 
+## Clock gating and kit cells
+
+Six register groups run on gated clocks through the kit's clock gate
+sg13g2_lgcp_1, and CMP selects between B's two next words through
+sg13g2_mux2_1 cells, so that it comes last in B's path. Both are
+instantiated by name only when `SG13G2_CELLS` is defined (the flow and
+flow/logic_power.sh define it); otherwise the same modules are plain
+models for Icarus and d_cosim.
+
 ## Tests
 
 `make rtl-test` runs `tests/sar_tb.sv` in Icarus (targets 0, 1, 33, 300,
 511-513, 682, 1023, beyond full scale, six random codes; EN dropped in
 mid-conversion and for under a cycle; a hit during the reset; the refresh
-after 256 idle cycles); its last line is `N passed, N failed`.
+after 256 idle cycles); its last line is `N passed, N failed`. The logic's
+self-checking bench around a model of the analog blocks is
+tests/logic_bench.sv (`sh tests/run_logic_bench.sh`, the logicbench bench),
+and tests/reset_test.sv checks for unknown outputs after reset on the RTL and
+on its synthesised netlist (the resettest bench).
 
 Icarus 13's `$isunknown` returns 1 on a concatenation of known values; the
 bench tests for unknown outputs with a reduction XOR (`^{...} !== 1'bx`).
