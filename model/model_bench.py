@@ -58,24 +58,24 @@ def static_figures(nominal, fit):
         "reset_offset_mv": nominal.e * 1e3,
         "lsb_mv": nominal.lsb_volt() * 1e3,
         "bit9_error_lsb": (weights[9] - sum(weights[:9]) - weights[0]) / nominal.lsb_volt(),
-        "comp_offset_mv": nominal.v_os * 1e3,
     }
 
 
 def main():
     env = blocks.environment()
     dac = blocks.dac_weights(env)
-    v_os = blocks.comparator_offset(env)
 
     # A mismatch sample is run for the DNL row alone: the noise and the
-    # highest PCODE are the corner's, taken in the run without a seed.
+    # highest PCODE are the corner's, taken in the run without a seed, and
+    # the comparator's offset moves every code edge alike, so it is left out.
     if os.environ.get("SIGNOFF_SEED"):
-        nominal, _, fit = converter(env, dac, 22, (v_os, 0.0), 0.0)
+        nominal, _, fit = converter(env, dac, 22, (0.0, 0.0), 0.0)
         _, figures = static_figures(nominal, fit)
         for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
 
+    v_os = blocks.comparator_offset(env)
     comp_noise = blocks.comparator_noise(env)
     jitter = blocks.edge_jitter(env)
     nominal, _, fit = converter(env, dac, 22, (v_os, comp_noise), jitter)
@@ -94,6 +94,7 @@ def main():
         "precision_at_ns": PRECISION_POINTS[int(np.argmax(spread))] * 1e9,
         "fine_lsb_ps": fine_lsb * 1e12,
         "fine_precision_ps": float(np.max(fine_spread)) * 1e12,
+        "comp_offset_mv": v_os * 1e3,
         "comp_noise_uv": comp_noise * 1e6,
         "jitter_fs": jitter * 1e15,
         "pump_noise_ps": nominal.pump_noise(T_HIGH) / slope * 1e12,
