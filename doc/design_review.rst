@@ -101,7 +101,12 @@ a case that the specification does not name, *low* is a limitation to state.
      - B and LATCH output delays and the CMP input delay from the analog
        blocks' needs go into the flow, and the routed delays into the
        converter benches' bridges.
-     - The OpenROAD flow (not built yet, signoff/pending).
+     - The flow bench (flow/run_flow.sh): B reaches the DAC 2.8 ns before
+       LATCH rises and CMP arrives t_decide (comp_block at slow_hot and
+       fast_hot) plus 0.1 ns after it, with a delay cell on LATCH after the
+       tree; slack 0.25 ns at slow and 0.08 ns at fast, no route violation.
+       The bridges in cells/petac_sar.spice take the routed delays (1.6 ns
+       at the slow corners, 0.65 ns at fast_hot).
    * - S2
      - After a long EN low the reset switches' bootstrap capacitor is empty,
        so the first reset is weak.
@@ -121,9 +126,14 @@ a case that the specification does not name, *low* is a limitation to state.
      - A hit whose DONE reaches the logic less than ~10 ns before a refresh
        fires STOP and is never converted.
      - medium
-     - The logic blanks the hit input before a refresh and refreshes only
-       with no DONE in flight (with the logic bench).
-     - Not built yet (signoff/pending).
+     - HIT_EN, a new output of the logic, blanks new hits for the last five
+       armed cycles and READY falls with it; the refresh comes only with no
+       DONE seen. The PFD's hit flip-flop takes HIT_EN OR HITQ, so the blank
+       never clears a hit already taken.
+     - The logic bench sweeps hits across the blank and the refresh edge
+       (failures 0); refresh_hit at slow_cold on transistors: every STOP
+       gets its code, a hit in the blank raises no STOP; the planted fault
+       sar_blank_keeps_hit_en is caught by the logic bench.
    * - D2
      - Reference kickback after a bit-9 step, behind a real reference
        network, leaves ~2 LSB at the next latch.
@@ -147,9 +157,16 @@ a case that the specification does not name, *low* is a limitation to state.
    * - D4
      - The stop path's delay line follows VDD at ~0.9 ps per mV.
      - medium
-     - The logic on its own supply pin; the delay line on a quiet rail or
-       current-starved from the bias bank.
-     - Not built yet (signoff/pending): the supply-ripple bench.
+     - The logic on its own supply pin VDDD. The PFD's delay line and T_on
+       are current ramps from the bias bank's VBD line, each precharged to
+       VDD with its capacitor to VDD and detected against VDD, so VDD drops
+       out of the swing. 1.26, 2.55, 2.49, 0.73 ps/mV before, 0.40, 0.63,
+       0.44, 0.24 after (tt, slow_cold, slow_hot, fast_hot); T_on now meets
+       200-400 ps at every corner.
+     - ripple at every corner (row supply_ripple: at least 3 mV of VDD noise
+       for 2 ps); pfd_block. The ramp sink's noise gives 2.0-2.6 ps of edge
+       jitter (an estimate from .noise), over its 2 ps budget line
+       (signoff/pending).
    * - D5
      - The pump loses current at the high PCODEs; bias_ipump misses at
        fast_hot.
@@ -171,6 +188,10 @@ a case that the specification does not name, *low* is a limitation to state.
        under its 200 ps row (signoff/pending).
    * - D7
      - The logic's power is an estimate.
-     - medium
-     - The power row adds the logic's power from its synthesised netlist.
-     - Not built yet (signoff/pending).
+     - high
+     - The power row adds the logic's power from its placed netlist on the
+       kit's cells at a 5 MS/s activity (flow/logic_power.sh). It was 465 uW;
+       clock gating of six register groups and a buf_1 clock tree bring it
+       to 199 uW. With the analog blocks the row still misses (signoff/pending).
+     - power at tt (analog blocks and references from the deck, the logic
+       from the post script).

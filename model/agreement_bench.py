@@ -5,7 +5,6 @@ The model here is the noiseless one (the transistor run has no noise either).
 Prints max_error_lsb, the largest |model code - transistor code|.
 """
 
-import sys
 
 import numpy as np
 
@@ -28,8 +27,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.SimulationError, blocks.MeasureError, ValueError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        sys.exit(1)
+    blocks.command(main)

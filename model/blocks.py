@@ -9,6 +9,7 @@ folder under $SIGNOFF_DIR and one ngspice thread.
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,16 @@ _ERROR = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|T
 
 class SimulationError(Exception):
     pass
+
+
+def command(main):
+    """Run a bench's main(): on a failed simulation or measurement, the
+    reason on stderr, no figure, and a non-zero exit."""
+    try:
+        main()
+    except (SimulationError, MeasureError, ValueError) as err:
+        print(f"ERROR: {err}", file=sys.stderr)
+        sys.exit(1)
 
 
 def environment():

@@ -7,7 +7,6 @@ prints no figure and exits non-zero.
 
 import json
 import os
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -125,8 +124,4 @@ def write_curves(env, nominal, fine, spread, fine_spread):
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (blocks.SimulationError, blocks.MeasureError, ValueError) as err:
-        print(f"ERROR: {err}", file=sys.stderr)
-        sys.exit(1)
+    blocks.command(main)

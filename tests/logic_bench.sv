@@ -133,6 +133,15 @@ module logic_bench;
         t_on  = on;
     endtask
 
+    // EN low for a cycle, the fast (0) or slow (1) PFD delays, EN high
+    task automatic restart_with_delays(input int which);
+        en = 1'b0;
+        #(TC);
+        if (which == 0) set_pfd_delays(0.45, 0.9, 0.16);
+        else set_pfd_delays(0.95, 1.85, 0.37);
+        en = 1'b1;
+    endtask
+
     task automatic set_pcode(input int p);
         if (en !== 1'b0) fail("bench: PCODE changed with EN high");
         pcode = p;
@@ -778,11 +787,7 @@ module logic_bench;
         // four cycles before HIT_EN falls to past the refresh, at fast and
         // slow PFD delays and two CLK phases
         for (int d = 0; d < 2; d++) begin
-            en = 1'b0;
-            #(TC);
-            if (d == 0) set_pfd_delays(0.45, 0.9, 0.16);
-            else set_pfd_delays(0.95, 1.85, 0.37);
-            en = 1'b1;
+            restart_with_delays(d);
             for (int p = 0; p < 2; p++)
                 for (int q = -16; q <= 26; q++)
                     refresh_hit(q * TC / 4 + urange(-0.2, 0.2), (p == 0) ? urange(0.0, TC / 2) : urange(TC / 2, TC),
@@ -793,11 +798,7 @@ module logic_bench;
         for (int d = 0; d < 2; d++) begin
             real offs [8];
             offs = '{-0.2, -0.02, -0.005, -0.001, 0.001, 0.005, 0.02, 0.2};
-            en = 1'b0;
-            #(TC);
-            if (d == 0) set_pfd_delays(0.45, 0.9, 0.16);
-            else set_pfd_delays(0.95, 1.85, 0.37);
-            en = 1'b1;
+            restart_with_delays(d);
             for (int i = 0; i < 8; i++)
                 refresh_hit(offs[i], (i + urand()) * TC / 8, $sformatf("at the blank edge %0.3f ns", offs[i]));
         end
