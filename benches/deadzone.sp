@@ -30,7 +30,7 @@ option method=trap
 * less CPU (its pump charge moved 0.2%, deadzone at tt)
 option reltol=5e-4
 save v(vdd) v(hit) v(clk) v(valid) v(ready) v(code) vd
-tran 50p 817n 0 500p
+tran 50p 822n 0 500p
 let vh = v(vdd)[0]/2
 let codes = vector(5)
 let qmv = vector(5)

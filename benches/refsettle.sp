@@ -19,7 +19,7 @@ BWORD word 0 V = 512*u(v(xtdc.b9)-{vdd/2}) + 256*u(v(xtdc.b8)-{vdd/2}) + 128*u(v
 set num_threads=1
 option method=trap
 save v(vdd) v(vrefp) v(vrefn) v(word) v(xtdc.latch) v(valid) v(code)
-tran 50p 217.5n 0 500p
+tran 50p 222.5n 0 500p
 let vh = v(vdd)[0]/2
 let vr = 0.35
 meas tran rp0 find v(vrefp) at=112.5n

@@ -94,8 +94,10 @@ def dac_schedule():
     Ten carry steps 50 ns apart, each a 30 ns reset at word 2^k - 1, then
     word 2^k 6.25 ns after the release; then a reset at word 512 and the
     walk over WALK, 10 ns a word. Vd is read 50 ps before each change.
+    RST_TOP is high at the operating point, as the logic holds it, and low
+    from 0.5 ns for the booster to charge.
     """
-    steps = [(0.0, 0, 0)]
+    steps = [(0.0, 1, 0), (0.5e-9, 0, 0)]
     reads = {"before": [], "after": [], "walk": []}
     t = 5e-9
     for k in range(10):

@@ -21,8 +21,11 @@ VCLK clk 0 pwl(0 0 {e0+th+t1} 0 {e0+th+t1+30p} {vdd} {e0+th+t1+3n} {vdd} {e0+th+
 + {e2+th+t3} 0 {e2+th+t3+30p} {vdd} {e2+th+t3+3n} {vdd} {e2+th+t3+3.03n} 0
 + {e3+th+t4} 0 {e3+th+t4+30p} {vdd} {e3+th+t4+3n} {vdd} {e3+th+t4+3.03n} 0)
 
-* reset 30 ns; preset at release + 6.25 ns; ARM_N from release + 12.5 ns to + 75 ns
-VRST rst 0 pwl(0 0 {e0} 0 {e0+25p} {vdd} {e0+30n} {vdd} {e0+30.025n} 0
+* reset 30 ns; preset at release + 6.25 ns; ARM_N from release + 12.5 ns to + 75 ns.
+* RST_TOP is high at the operating point, as the logic holds it, so the
+* plates are not left floating there (the op failed at slow_cold); it is
+* low from 0.5 ns to e0 for the booster to charge.
+VRST rst 0 pwl(0 {vdd} 0.5n {vdd} 0.525n 0 {e0} 0 {e0+25p} {vdd} {e0+30n} {vdd} {e0+30.025n} 0
 + {e1} 0 {e1+25p} {vdd} {e1+30n} {vdd} {e1+30.025n} 0
 + {e2} 0 {e2+25p} {vdd} {e2+30n} {vdd} {e2+30.025n} 0
 + {e3} 0 {e3+25p} {vdd} {e3+30n} {vdd} {e3+30.025n} 0)
