@@ -19,9 +19,9 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
-* codes and times only: reltol 5e-4 gave deadzone's codes of 1e-4 at 37%
-* less CPU (its pump charge moved 0.2%, deadzone at tt)
-option reltol=5e-4
+* codes and times only: reltol 1e-3 gave the agreement bench's sixteen codes
+* of 5e-4 at tt with 19% less CPU (5e-4 gave deadzone's codes of 1e-4)
+option reltol=1e-3
 save v(vdd) v(valid) v(code)
 tran 50p 374.5n 0 500p
 let vh = v(vdd)[0]/2

@@ -11,8 +11,9 @@ VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 .control
 set num_threads=1
 option method=trap
-* codes only: as the other code benches, reltol 5e-4
-option reltol=5e-4
+* codes only: reltol 1e-3 gave the same sixteen codes as 5e-4 at tt with
+* 19% less CPU
+option reltol=1e-3
 set wr_singlescale
 set wr_vecnames
 save v(hit_pin) v(clk_pin) v(valid) v(c9) v(c8) v(c7) v(c6) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
