@@ -196,190 +196,31 @@ said otherwise.
   (4 x 2 um a unit) and its NMOS input chain at 8 x 4 um: the pump's noise
   at 20 ns 12.1 ps, precision 15.7 ps at tt and 16.5 ps at slow_hot (model).
   Larger still (8 x 4 um PMOS units) gave 11.7 ps (a scratch .noise run).
-- What is left: the spectrum below the filters' pole is not all flicker.
-  At 10 kHz it reads 1.0e-19 A2/Hz, three times the 1/f line, so white
-  noise of the bank's and the pump's diode-connected devices, passed up to
-  100 kHz, is about 60% of the variance at 20 ns. The next attempt is a
-  lower pole (20 kHz would bring the precision to about 13 ps at tt),
-  which makes t_PCODE five times longer, or diodes at a lower gm/I, which
-  for the pump's own diode means redrawing it.
+- Attempts (2) and (3): the gate filters' resistors two and five times
+  longer (poles at 50 and 20 kHz), on top of (1), in scratch runs of the
+  model bench at tt: the pump's noise 11.9 and 11.6 ps, precision 15.75 and
+  15.51 ps. Not adopted: t_PCODE would grow in proportion, for little gain.
+- So what is left is after the filters: the pump's own output units and
+  diodes (5 x 1 um units, their flicker noise in the band that the 20 ns
+  window passes). With IPUMP from an ideal source the pump alone gives
+  2.2e-16 A2/Hz at 1 Hz of the 3.5e-16 left after (1). The fix is larger
+  units in the pump, that is, the pump redrawn; the row stays in
+  signoff/pending with its best figure.
 
-## PFD bench: the second-hit check read the first pulse at the slow corners
-- Seen: second_hit_ignored 2.1 at slow_cold and slow_hot (pfd_block).
-- Cause: the bench looked for U from 13.5 ns on, but at the slow corners
-  the first U pulse (hit 0.64 ns late, 2.59 ns wide) still ran until 13.5 ns.
-- Fix: the bench looks from 0.3 ns after U's first fall; 9e-5 at the slow
-  corners.
-
-## References: kickback at the latch behind a realistic network
-- Seen: with each reference behind 10 ohm and 1 nF (5 ohm source, 1 ohm
-  line), the error at the latch after bit 9 clears was 0.51 LSB
-  (refsettle, slow_hot). A bit-9 step draws ~1.4 pC from VREFP and returns
-  as much to VREFN (1.5 mV on 1 nF), and the error at a latch is
-  |dVREFP - dVREFN| |1023 - 2B| / (2 Vr), so a 0.1 LSB budget leaves about
-  70 uV at a two-cycle bit's latch.
-- Attempts: 2 ohm and 2 nF gave 0.17 LSB; 1 ohm and 2 nF gave 0.055 LSB
-  (refsettle, slow_hot).
-- Fix: the interface asks 1 ohm of source resistance and 2 nF at each of
-  VREFP and VREFN (README.md). The SAR has no redundancy, so the references
-  must settle inside each decision; a redundant DAC would relax this.
-
-## Drift bench: the armed wait cost too much with CLKC running
-- Seen: the drift bench (6.7 us simulated at fast_hot) had used over 12
-  CPU-minutes without finishing.
-- Cause: every CLKC edge is a breakpoint with small steps after it, about a
-  thousand cycles of them, while nothing else moves.
-- Fix: CLKC stops during most of the wait (the logic holds B, LATCH and
-  RST_TOP while armed, so only leakage moves the plates): 186 s.
-
-## Pump: current lost at both ends of the PCODE range
-- Seen: the first pump missed 4 x IPUMP by 13.5% (P source at 0.73 V,
-  PCODE 63, slow_cold) and 11.5% (slow_hot) in pump_block; a scratch run
-  gave +11% at PCODE 5, fast_hot.
-- Cause: cascode gates held at fixed voltages (the bias bank's VCASN and
-  VCASP, made from 10 uA). At 63 uA the mirrors' Vds fell to 80-90 mV
-  (triode); at 5 uA the diode's Vgs fell below what its own cascode needs.
-- Attempts: a grid over unit and cascode widths and lengths (best 9.2%); a
-  self-cascode mirror (7-20%, poor output resistance); a resistor-biased
-  cascode (40% at PCODE 5).
-- Fix: the cascode gates come from diodes fed by copies of IPUMP inside the
-  pump, so they follow the current; a narrower NMOS unit and wider PMOS
-  units. Now 0.85-2.73% at PCODE 22 and 63, 2.1-3.0% at PCODE 5, extracted
-  (`signoff run signoff/petac_pump.toml`).
-
-## Pump: the first tracking bias had a zero-current state
-- Seen: a scratch operating point of the pump did not converge.
-- Cause: VCN was fed from a copy of the filtered PMOS gate, which runs back
-  through the VCN-gated branch cascode: a loop that can rest at zero.
-- Fix: VCN fed from VCP, which comes from NG alone.
-
-## Pump layout: latch-up tap distance
-- Seen: LU.a and LU.b (20 um) in rows C and D of the first layout (DRC).
-- Cause: taps only at the outer rails.
-- Fix: a ptap band under row C and an ntap band over row D.
-
-## Pump layout: parallel PCell runs broke each other
-- Seen: two fault builds at once failed.
-- Cause: the kit's PCell library writes files of fixed names in /tmp.
-- Fix: a file lock around the KLayout call (layout/pcells.py).
-
-## Extracted pump: every finger a device of its own
-- Seen: Magic's netlist of the pump holds ~280 MOS devices against ~40 in
-  the schematic; convtime at tt took 145 s of CPU against 84 s on the
-  schematic.
-- Cause: each PCell finger is extracted as a separate device.
-- Fix: layout/reduce_fingers.py merges fingers in parallel (same model,
-  gate, bulk and length, the same two diffusion nets) into one device with
-  ng fingers, adding widths, junction areas and perimeters, and keeps every
-  extracted capacitor. The converter benches simulate that netlist.
-
-## Bias: the copy of the pin current ran 3.5-4.5% high
-- Seen: IPUMP 23.13 uA at fast_hot (bias_block), over the row's 23.1; the
-  NMOS copy carried 10.35 uA at tt and 10.45 uA at fast_hot for 10 uA in
-  (a scratch operating-point run).
-- Cause: in the self-cascoded input the lower device works in triode, and
-  the upper device's drain sat 0.35-0.6 V higher in the copy than in the
-  input; its drain-induced threshold shift moved the lower device's Vds by
-  12-22 mV.
-- Fix: a cascoded input whose cascode gate is the pin, with the lower gates
-  one rhigh drop (9-18 kohm, 0.09-0.18 V) below it, so the lower devices are
-  saturated at equal Vds. The copy is now 0.2-1.4% high.
-
-## Bias DAC: off units leaked through their drain switches
-- Seen: PCODE 5 was 5.8% high at fast_hot against 2.3% at PCODE 63, and
-  0.21 uA flowed at PCODE 0 (bias_block).
-- Cause: each off bit's series PMOS (L = 0.13 um) sat at Vgs = 0 with
-  ~0.9 V across it: subthreshold leakage at ff and 85 C. A longer switch of
-  the same W/L still leaked 0.06 uA.
-- Fix: the bits are switched at the unit gates (a transmission gate to PG,
-  a pull-up to VDD when off). PCODE 5 is now +2.7% at fast_hot.
-
-## Bias step: 50 us, not the ~1 us first expected
-- Seen: biasstep at slow_cold, 49.9 us to settle within 0.025% after a
-  PCODE change; 22.7 us at fast_hot.
-- Cause: the pump's gate filters are slower at slow_cold (tau 3.0 us, a
-  53 kHz pole), the P side has two poles in series, and 0.025% takes 9 to
-  14 tau. A switch bypassing the filter resistors during the count was
-  tried in a scratch run: after it opened, the current took 8 us at
-  fast_hot to return within 0.025%, about 1300 cycles after every EN.
-- Fix: PCODE changes and power-up need EN low for t_PCODE = 60 us (README
-  interface table). Nothing in the bias moves at EN, so SETTLE_CYCLES in
-  the logic is 2, which also takes 88 ns off every converter bench.
-
-## Armed drift: 0.78 LSB in 6.2 us at fast_hot
-- Seen: drift_lsb 0.78 with the refresh after 1024 cycles (drift at
-  fast_hot, extracted pump; 0.86 with the first pump), TOPP moving up by
-  0.49 mV and TOPN by 0.02 mV.
-- Cause: leakage onto the floating top plates at ff and 85 C, unequal
-  because TOPP sits at ~0.40 V and TOPN at ~0.70 V while armed. Which device
-  leaks most (junctions, gate tunnelling of the charge-injection dummies or
-  of the comparator's input pair) was not taken apart.
-- Fix: the refresh comes after 256 cycles (1.6 us): 0.18 LSB after 1.55 us
-  armed, and the same code as after a short wait (drift, fast_hot). A
-  refresh takes about 8 cycles, about 3% of a quiet channel's time.
-
-## Block benches took the LSB from the DAC alone (review D3)
-- Seen: cdac_block read 0.666 mV as the LSB and the comparator benches used
-  0.33 mV as half an LSB.
-- Cause: the comparator's input pair and the pump were not on the plates.
-- Fix: the benches sit on the real top plates and measure the LSB (.ac in
-  the comparator benches, bit 5's step in cdac_block, the preset step in the
-  converter benches): 0.593-0.610 mV over the corners. The LSB at slow_cold
-  is 0.608 mV, not the 0.56 mV first estimated, because Cu grows with the
-  whole array at the wcs capacitor corner.
-
-## comp_block: 1 Gohm left the plates 0.10-0.15 V high at the hot corners
-- Seen: plates at 0.649 V (slow_hot) and 0.704 V (fast_hot) with the input
-  pair's Vds down to 0.126 V (comp_block).
-- Cause: ~100-150 pA of plate leakage into the bench's DC path.
-- Fix: 10 Mohm to VCM (a 1.5 mV shift, tau 78 us).
-
-## cdac_block: one-cycle settling read 0.22 LSB at slow_hot
-- Seen: once the comparator was on the plates, with the plates 255 LSB from
-  the threshold.
-- Cause: the comparator's input charge shifts as the latch fires and
-  recovers slowly there, and the reference network's tail adds to it.
-- Fix: reset word 288, so each step ends at the threshold, and the settled
-  values taken with LATCH low. Now at most 0.049 LSB.
-
-## carries: the residue at the first decision read 0.46 LSB
-- Seen: the residue against the value 3 ns later at a word that had stood
-  since the preset (carries, slow_hot).
-- Cause: while LATCH is high the plates move by about 0.12% of vd (the
-  comparator's charge), far from the threshold.
-- Fix: the row takes decisions within 16 LSB of the threshold; all 80 are
-  still printed. The code probe read 509.99999 once, so the code is rounded
-  before bit 0 is taken.
-
-## comp_noise: the StrongARM's static balance point is no noise bias point
-- Seen: 2.6 mV at tt, with X and Y at 0.1 V (input pair in triode) and a
-  gain of 0.21 from the plates.
-- Fix: a replica of the latch's input pair at its integration bias.
-
-## Comparator noise over 0.25 LSB at the hot corners
-- Seen: 0.285 LSB at slow_hot and 0.326 at fast_hot (comp_noise, an
-  estimate from .noise), 0.198 at slow_cold where the budget is stated.
-- Attempts (comp_noise and comp_block at four corners, all decisions right;
-  tt / slow_cold / slow_hot / fast_hot): (1) bandwidth capacitor 7.6 to
-  10.9 fF: 0.233 / 0.186 / 0.267 / 0.308 LSB; (2) tail 12 to 15 fingers
-  (+30 uA), loads 45 to 36 um, capacitor 16.4 fF: 0.227 / 0.179 / 0.260 /
-  0.303; (3) as (2) with 19.5 fF: 0.218 / 0.172 / 0.249 / 0.291, with 1%
-  bandwidth margin left at slow_cold.
-- Not fixed: fast_hot needs more preamplifier gain per noise than this
-  topology gives within the power budget. The row stays in signoff/pending.
-
-## CI over its CPU budget with the pump extracted
-- Seen: the first whole CI run with every row and the extracted pump took
-  167 CPU-minutes (1814 s wall on 8 cores, commit 51e45c9), against 110.
-  deadzone's eight runs took 2809 s, the planted turn-on fault's five
-  deadzone samples 1526 s, biasstep 645 s and wrap25's two corners 540 s.
-- Cause: about forty whole-converter transients at ~150 s each on a loaded
-  machine (a run costs about twice its time on an idle one), and the fault
-  reruns the five-sample deadzone row.
-- Fix: benches that judge codes and times run with reltol 5e-4 (deadzone
-  at tt: the same codes as at 1e-4, the pump charge 0.2% apart, 148 s
-  against 235 s); deadzone's conversions 150 ns apart with CLK from the stop
-  edge only; biasstep keeps its two largest steps and power-up, to 70 us;
-  wrap25 runs at fast_hot only, where its lowest code is. Benches with
-  analog figures in fractions of an LSB (refsettle, drift, residue,
-  coldstart, carries) keep reltol 1e-4.
+## CI over its CPU budget with the model and the logic
+- Seen: with the model, the agreement bench, the logic's benches and flow,
+  the ripple bench and the D1 converter bench, CI took 196.5 CPU-minutes
+  (2105 s wall on 8 cores, commit 50f415c) against 180.
+- Cause: the agreement bench's sixteen transistor conversions at four
+  corners are the largest part (about 30 s of CPU a conversion), then the
+  model's mismatch samples, each with its own charge transient, run ten
+  times (five for the DNL row, five more under the planted DAC fault).
+- Fix: the agreement conversions and the codes-only converter benches at
+  reltol 1e-3 (the agreement's sixteen codes at tt the same as at 5e-4, 19%
+  less CPU); a model mismatch sample simulates its DAC only and takes a
+  straight pump transfer, since its DNL after gain trim is the DAC's
+  (0.13995 against 0.13992 LSB with the full transfer, tt sample 5);
+  gain_fine, gain_coarse and ripple only at the corners where their rows
+  bind. comp_offset over 20 mismatch samples instead of 30 was tried and
+  reverted: its 3 sigma read 5.13 LSB against 5 (4.56 over 30 samples), so
+  CI failed (commit 051edf1). See the README for the run that followed.
