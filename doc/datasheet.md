@@ -1,0 +1,268 @@
+# petac datasheet
+
+petac is a time-to-digital interpolator for detector-readout chips on IHP
+SG13G2. It measures the interval from a HIT rising edge to the next 160 MHz
+CLK edge, so that a channel's coarse counter can be refined inside its
+6.25 ns bin. The interval is turned into charge by a differential charge
+pump that feeds the top plates of a 10-bit SAR converter's capacitor DAC
+directly, and the SAR then finds the DAC word that cancels the charge. The
+LSB is 25 ps at the nominal pump code and can be set from about 10 ps to
+over 100 ps with the 6-bit pump code PCODE.
+
+This datasheet is for a designer who places petac on a chip. How the blocks
+work is in doc/operation.md, and why they are sized as they are is in the
+netlists under cells/.
+
+## Block diagram
+
+```
+          +-------+  U,D   +--------+   TOPP    +--------+        +--------+
+ HIT ---->|  PFD  |------->|  PUMP  |---------->|  CDAC  |------->|  COMP  |--> CMP
+ CLK ---->| taps, |        | 4 x I  |   TOPN    | 2 x 10b|        | pre +  |
+          | T_on  |--> STOP+--------+           +--------+        | StrongARM
+          +-------+           ^ IPUMP           ^ B[9:0], RST_TOP  +--------+
+  ARM_N, HIT_EN ^  | DONE     |                 |                      ^ LATCH
+                   v          |                 |                      |
+          +------------------------------------------------------------+
+          | SAR control (rtl/petac_sar.sv), on VDDD                    |<-- CLKC, EN
+          +------------------------------------------------------------+--> CODE[9:0], VALID, READY
+          +--------+
+ IBIAS -->|  BIAS  |--> IPUMP = PCODE x 1 uA (pump outputs 4x), bias lines
+ PCODE -->|  bank  |
+          +--------+
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | analog blocks, 1.08 to 1.32 V |
+| VDDD | supply | SAR logic, at the same voltage as VDD, from its own pin |
+| VSS | ground | common to both |
+| VREFP, VREFN | reference | 0.725 V and 0.375 V (Vr = 0.35 V) |
+| VCM | reference | 0.55 V, the top plates' reset level |
+| IBIAS | current in | 10 uA into the pin |
+| HIT | in | its rising edge starts the interval |
+| CLK | in | 160 MHz counter clock; its delayed edge stops the interval |
+| CLKC | in | 160 MHz conversion clock of the logic |
+| EN | in | high arms the converter, low resets the logic |
+| PCODE[5:0] | in | pump current code, 4 to 63 |
+| CODE[9:0] | out | the code; 1023 is overflow |
+| VALID | out | CODE holds a new result |
+| READY | out | armed: the next hit is taken |
+| STOP | out | the delayed CLK edge that CODE is measured to |
+
+## Interface
+
+**Supplies.** VDD and VDDD are separate pins so that the logic's switching
+current, which follows CLKC at a random phase to the hits, does not flow
+in the analog supply. Both sit at the same voltage (the benches feed each
+from its own source at the corner's supply).
+
+**References.** The SAR has no redundancy, so each reference must settle
+within a decision. A bit-9 step draws about 1.4 pC from VREFP and returns
+as much into VREFN in under a nanosecond.
+
+| reference | value | source | decoupling at the pin | line |
+|---|---|---|---|---|
+| VREFP | 0.725 V | at most 1 ohm | at least 2 nF | at most 1 ohm |
+| VREFN | 0.375 V | at most 1 ohm | at least 2 nF | at most 1 ohm |
+| VCM | 0.55 V | at most 10 ohm | at least 500 pF | at most 1 ohm |
+
+Through exactly this network the reference error at any latch is 0.055 LSB
+at slow_hot (refsettle, limit 0.1 LSB). With 10 ohm and 1 nF it was 0.51 LSB.
+
+**Bias.** IBIAS is 10 uA into the pin from a source of at least 10 Mohm (a
+cascoded mirror). The bias bank runs whether EN is high or low.
+
+**Clocks.** CLK and CLKC are 160 MHz. CLKC has a fixed phase to CLK (the
+benches use 3.7 ns). HIT, CLK and CLKC are expected from standard-cell
+buffers; the benches drive them through a two-inverter driver of kit
+devices with about 20 fF of line.
+
+**PCODE and EN.** IPUMP is PCODE x 1 uA and each pump output carries four
+times that. PCODE 22 gives about 25 ps, 63 the finest LSB (at most 10 ps at
+every corner) and 4 the 100 ps setting (at least 100 ps at every corner).
+The pump's gate filters settle slowly, so after power-up or a PCODE change
+EN must stay low for t_PCODE = 60 us (49 us at slow_cold, biasstep).
+
+## Timing
+
+A conversion runs as follows (the convtime bench at every corner, CI run of
+commit 13e560b; CLKC cycles are 6.25 ns).
+
+| event | when |
+|---|---|
+| EN rises | the logic leaves reset through two synchroniser stages |
+| first READY | 78.3 to 79.4 ns after EN over the corners |
+| HIT | while READY is high; its rising edge starts the interval |
+| STOP | the first CLK edge, delayed by about 1 ns, whose mid tap saw the hit |
+| VALID, CODE | 101.3 to 102.4 ns after STOP; CODE stays until the next conversion starts or EN falls |
+| READY again | 145.1 to 146.1 ns after STOP |
+
+READY high means that the next HIT is taken. Hits while READY is low are
+ignored and raise no STOP. Every STOP gets a CODE, so the coarse counter
+should be captured on STOP.
+
+A channel that sees no hit for 256 cycles (1.6 us) refreshes its top plates
+so that leakage cannot move them: READY and the PFD's hit enable fall five
+cycles before the refresh, a hit already taken is still converted, and the
+refresh (reset, release and preset) takes seven cycles. A quiet channel is
+therefore not ready for twelve cycles in every 263, about 5% of its time. EN low stops everything at once; a
+conversion under way is lost and VALID falls.
+
+The shortest interval that converts is the end tap of the delay line less
+its mid tap (about 0.5 ns), so CODE never reaches 0: the code at the start
+of a bin is the pedestal of 32 plus the turn-on offset.
+
+## Results at each corner
+
+Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
+1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). Every figure is from the CI
+run of commit 13e560b (`signoff run signoff/petac.toml`, its spec/values.csv
+and the benches' logs). The source column says what was simulated:
+*extracted* is the whole converter with the pump drawn and extracted and the
+other blocks as schematics, *model* is the Python model with its parameters
+from block simulations at that corner (pump, PFD and DAC with the pump
+extracted), *logic* is the RTL or its routed netlist.
+
+| figure | limit | tt | slow_cold | slow_hot | fast_hot | source |
+|---|---|---|---|---|---|---|
+| LSB before trim, PCODE 22 (ps) | 20 to 30 | 25.0 | 27.6 | 27.3 | 22.6 | extracted |
+| codes at 0-200 ps rise strictly (smallest step, LSB) | at least 1 | 1 (5 samples: 2, 2, 1, 2, 2) | 1 | 1 | 2 | extracted |
+| stop to ready (ns) | at most 200 | 145.5 | 146.1 | 146.1 | 145.1 | extracted |
+| power at 5 MS/s (uW) | at most 800 | **836** | | | | extracted and logic |
+| DNL after gain trim, 0.5-20 ns (LSB) | at most 0.5 | 0.14 (worst of 5 samples) | 0.015 | 0.015 | 0.015 | model |
+| single-shot precision, worst over 0.5-20 ns (ps) | at most 15 | **15.6** | **16.4** | **16.5** | **15.4** | model, noise estimated |
+| model against transistor codes, sixteen intervals (LSB) | at most 2 | 1 | 1 | 1 | 1 | model and extracted |
+| LSB at PCODE 63 (ps) | at most 10 (stretch) | 8.8 | 9.7 | 9.8 | 8.0 | model |
+| precision at PCODE 63 (ps) | at most 8 (stretch) | 5.2 | 5.8 | 5.8 | 4.8 | model, noise estimated |
+| INL after gain and offset trim (LSB) | at most 1 (stretch) | 0.40 | 0.39 | 0.32 | 0.92 | model |
+| LSB at PCODE 4 (ps) | at least 100 | 135 | 149 | 149 | 121 | extracted |
+| turn-on overlap T_on (ps) | 200 to 400 | 260 | 291 | 288 | 338 | schematic PFD |
+| VDD noise for 2 ps of stop-edge shift (mV, peak) | at least 3 | 5.1 | 3.2 | 4.5 | 8.5 | schematic PFD and bias |
+| comparator noise (LSB) | at most 0.25 | **0.251** | 0.201 | **0.287** | **0.329** | schematic, estimate from .noise |
+
+Figures in bold miss their limit and are listed in signoff/pending. The
+LSB at PCODE 4 and 63, and the supply-noise figure, are from the transistor
+benches at every corner in the CI run of commit 3ba63c9 (the same circuit);
+the CI run of 50f415c keeps them at the corners where they bind. The turn-on
+offset, which is taken before trim and binds nothing, makes the pump's
+charge that of an interval 1.42 ns (fast_hot) to 1.80 ns (slow_cold) longer
+than the input (model, t_u): U's extra width from the delay line and the
+overlap.
+
+The precision at 20 ns, where it is worst, breaks down as follows at tt
+(model, each part alone, in time): the pump's current noise 12.2 ps, of which
+10.5 ps remains from 1 kHz up; quantization 7.3 ps; the comparator's noise
+6.3 ps; the stop edge's jitter 2.2 ps; kT/C of the reset 1.4 ps. The pump's
+and the comparator's noise and the jitter are estimates from .noise, since
+ngspice has no noise in a transient. The pump's spectrum is integrated from
+1 Hz: slower flicker noise acts as a drift of the gain over a run of about a
+second.
+
+**Gain trim.** The LSB before trim is set by PCODE and moves with the
+corner (22.5 to 27.6 ps at PCODE 22). The user trims it either by choosing
+PCODE so that the LSB lands on the wanted value, or by scaling CODE
+digitally with the measured LSB (from a code-density test against the
+counter clock). DNL and precision are taken after that scale; INL after
+the scale and an offset.
+
+## Curves
+
+![Code against interval](plots/code_vs_interval.png)
+
+![DNL and INL](plots/dnl_inl.png)
+
+![Precision against interval](plots/precision.png)
+
+![LSB against PCODE](plots/lsb_vs_pcode.png)
+
+The first three are the model at tt (model bench, CI run of commit 13e560b);
+the last is the transistor gain benches at PCODE 4, 22 and 63 (CI run of
+commit 3ba63c9, every corner). `make model-plots` makes them with
+doc/plots/plot_model.py from the run folders of the last `make test`.
+One conversion on transistors is plotted in doc/plots/conversion_tt.png.
+
+## Power by rail
+
+At tt, 5 MS/s, PCODE 22, CLK running (power bench, CI run of commit 13e560b):
+
+| rail | uW |
+|---|---|
+| VDD (analog blocks, IBIAS's 10 uA included) | 611.2 |
+| VREFP | 17.0 |
+| VREFN (returned) | 8.8 |
+| VCM (returned) | 0.2 |
+| VDDD (logic, from its placed netlist at a 5 MS/s activity) | 199.3 |
+| total, each rail by its magnitude | **836.5** |
+
+The logic's share is measured by flow/logic_power.sh: synthesis on the kit's
+cells, placement and clock tree as in the flow, an Icarus run of the placed
+netlist at a hit every 200 ns for the activity, and OpenSTA's report_power
+at the typical corner. Its clock network is about half of it.
+
+## Supply noise
+
+VDD and VDDD are separate pins. The stop edge moves by 0.24 to 0.63 ps per
+mV of VDD over the corners (ripple bench), so VDD noise must stay under
+3 mV peak for 2 ps. VDDD's noise does not reach the delay line.
+
+## Layout
+
+![The pump's layout](plots/pump_layout.png)
+
+The pump core (mirrors, cascodes, steering switches and their drivers) is
+drawn by layout/petac_pump.py from the kit's PCells and wired with gdstk; it
+takes 13,655 um2. The four P-source units and the four N-source units are
+interleaved in one row in common-centroid order with dummies at both ends,
+the sink units likewise, and the U and D switch paths are mirror images.
+Its gate filters (petac_pump_filter) stay a schematic beside it. `signoff
+run signoff/petac_pump.toml` checks DRC, LVS, extraction and the pump
+current at every corner. The converter benches simulate Magic's extraction
+with the fingers merged back into multi-finger devices (`make
+pump-netlist`). The routed SAR logic takes 5,483 um2 of cells (394 cells)
+in a 130 x 130 um block (flow bench).
+
+## Porting note
+
+petac ports the time-to-analog converter and SAR of the thesis *CMOS
+Technologies in Detector Readout Systems of Modern Particle Physics
+Experiments*, section 3.1 ("Design of precise Time-to-Digital Converter"),
+from 130 nm CMOS to SG13G2. The principle is kept: a PFD with a turn-on
+overlap against the dead zone, a differential pump with switched source and
+sink mirrors that charges the SAR DAC's own capacitors, and a reset of the
+plates to VCM. The changes follow.
+
+| | 130 nm design (thesis) | petac on SG13G2 |
+|---|---|---|
+| inputs | two inputs InU and InD, signed (U2) codes | HIT against the counter clock, one sign, a pedestal of 32 |
+| DAC | 2.4 pF in all, merge-capacitor switching | 1024 units of 6.3 fF a side (6.5 pF), plain binary, one cap_cmim a bit with its units' area and perimeter |
+| VCM | VDD/2, about 600 mV | 0.55 V, with the plates swinging between VREFN 0.375 V and VREFP 0.725 V |
+| pump mirrors | gain-boosted wide-swing cascodes, an OTA on each | cascodes whose gates follow IPUMP inside the pump, no amplifier |
+| pump bias | three 7-bit DACs, 0 to 250 uA | one 6-bit bank from a 10 uA pin, 16 to 252 uA a pump output (PCODE 4 to 63) |
+| reset to VCM | switches with dummy switches, about 2.5 ns | bootstrapped NMOS switches, one booster for both sides, five cycles |
+| turn-on overlap | about 200 ps | 0.2 to 0.4 ns over the corners |
+| SAR control | asynchronous | synchronous at 160 MHz (CLKC), two cycles for bits 9 to 6 |
+
+**Headroom.** With 1.08 V at the slow corners, a gain-boosted cascode with
+an OTA leaves too little swing, so the pump's cascodes take their gates from
+small diodes fed by copies of IPUMP. The plates swing 0.35 V about VCM, and
+the output devices and cascodes keep about 0.15 V of Vds at the ends of
+that range at slow_cold. A cascode gate held at one voltage starved the
+mirrors at PCODE 63 and pushed the reference's own cascode out of
+saturation at PCODE 5, which is why the gates follow the current.
+
+**Bias.** The thesis sets the pump's current with a bias voltage from a DAC.
+Here one 10 uA pin feeds a cascoded mirror bank whose six bits switch whole
+units at their gates, so that an off bit leaks nothing at fast_hot, and the
+mirror gates reach the pump through 100 kHz RC filters. These filters make
+the bank slow to settle, hence t_PCODE.
+
+**Sizing.** The DAC is larger than the thesis's because this kit's cap_cmim
+mismatch (1% over the square root of the area in um2) needs 4 um2 units for
+the MSB's DNL, and the comparator's input pair adds 0.66 pF to each plate.
+The pump's mirror units are L = 1 um for flicker noise and matching, with
+fingers of at most 5 um, since this kit's PSP model loses current on wider
+fingers. The reset switch is bootstrapped because a plain switch at 0.55 V
+from 1.08 V has only 0.53 V of Vgs at the slow corners.
