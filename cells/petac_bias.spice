@@ -1,6 +1,4 @@
 * petac_bias: bias mirror bank fed from the bench's 10 uA
-* Every branch hangs from the pin's current alone: no feedback and no
-* zero-current state. The bank runs whether EN is high or low.
 
 .subckt petac_bias_inv VDD VSS A Y
 XMP Y A VDD VDD sg13_lv_pmos w=1u l=0.13u     ; minimum logic: PCODE is static

@@ -1,8 +1,4 @@
 * petac_pfd: phase-frequency detector with a delayed-clock edge choice and a turn-on delay
-* Static logic of sg13_lv devices, L = 0.13 um; unit inverter Wn 0.5 um,
-* Wp 1.0 um (PMOS about half the NMOS current per um: sizing/tables).
-* The CLK delay and the turn-on delay are capacitor ramps at currents copied
-* from the bias bank's VBD (10 uA a unit), so they follow C/I, not the gates.
 
 * ---- gates (local to this block) ----
 .subckt petac_pfd_inv VDD VSS A Y wn=0.5u wp=1.0u

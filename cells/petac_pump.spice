@@ -1,23 +1,4 @@
-* petac_pump: differential cascoded charge pump with current steering
-* The drawn core; its gate filters are petac_pump_filter, beside it.
-* Cascode gates follow IPUMP. PCODE spans 5 to 63, a 12.6:1 current range,
-* and a cascode gate held at one voltage (the bias bank's VCASN and VCASP,
-* made from 10 uA) starves the mirrors at PCODE 63 and pushes the diode's
-* own cascode out of saturation at PCODE 5 (design failures: "Pump loses
-* current at the ends of the PCODE range"). So VCP is a small PMOS diode fed
-* by an NMOS copy of IPUMP, and VCN a small NMOS diode fed from VCP. Both come
-* from NG alone, which the bench's or the bias bank's IPUMP forces, so there
-* is no loop and no zero-current state.
-* Mirror units are separate instances (m copies would share one mismatch
-* draw), fingers of at most 5 um (this kit's PSP model loses current on
-* wider single fingers).
-* Noise over a 20 ns U pulse (the model's pump22 .noise, integrated from
-* 1 Hz): the NMOS diode's flicker noise and the gate filters' kT/C reach
-* both outputs together, so the NMOS units are 15 x 3 um (9x the gate area
-* of 5 x 1 um at the same W/L, so no less headroom) and the filters
-* are larger (petac_pump_filter). The PMOS units keep W/L = 50: their
-* thermal noise is most of what they add, and a larger Vsg has no room
-* at 1.08 V.
+* petac_pump: differential cascoded charge pump with current steering (the drawn core)
 
 .subckt petac_pump_inv VDD VSS A Y wn=2u wp=4u
 XMP Y A VDD VDD sg13_lv_pmos w={wp} l=0.13u   ; 2x NMOS width for equal edges
@@ -38,6 +19,7 @@ XI3 VDD VSS A2 C petac_pump_inv               ; drives the switch gates
 .subckt petac_pump VDD VSS IPUMP U D OUTP OUTN VCM NG PD PG
 * ---- NMOS reference: gate from the top of its cascode ----
 XMNCD IPUMP VCN XD VSS sg13_lv_nmos w=30u l=1u ng=6   ; unit cascode, wide: low Vgs
+* Fingers of at most 5 um: the kit's PSP model loses current on wider ones.
 XMND XD IPUMP VSS VSS sg13_lv_nmos w=15u l=3u ng=3    ; unit diode: its flicker noise reaches both outputs
 * IPUMP sits at 0.55 V at PCODE 63, slow_hot (0.59 V with 5 x 1 um units)
 
@@ -57,6 +39,8 @@ XMNCN SNKN VCN XSN VSS sg13_lv_nmos w=120u l=1u ng=24   ; as XMNCP
 XMNB XB NG VSS VSS sg13_lv_nmos w=15u l=3u ng=3    ; one NMOS unit: IPUMP into the PMOS diode
 XMNCB PD VCN XB VSS sg13_lv_nmos w=30u l=1u ng=6       ; unit cascode, as the diode's
 XMPCD PD VCP XPD VDD sg13_lv_pmos w=20u l=0.5u ng=4    ; unit cascode
+* PMOS units at W/L = 50: their thermal noise is most of what they add,
+* and a larger Vsg has no room at 1.08 V.
 XMPD XPD PD VDD VDD sg13_lv_pmos w=50u l=1u ng=10      ; unit PMOS diode, wide: |Vgs| 0.58 V at 63 uA, slow_cold
 
 * ---- PMOS outputs: P source and N source, 4 units each ----
@@ -72,6 +56,8 @@ XMPN4 XQN PG VDD VDD sg13_lv_pmos w=50u l=1u ng=10
 XMPCN SRCN VCP XQN VDD sg13_lv_pmos w=80u l=0.5u ng=16  ; as XMPCP
 
 * ---- cascode gates that follow IPUMP ----
+* One fixed cascode voltage starved the mirrors at PCODE 63 and pushed the
+* diode's cascode out of saturation at PCODE 5, so both gates come from NG.
 XMNQ VCP NG VSS VSS sg13_lv_nmos w=7.5u l=3u ng=2   ; half a unit: IPUMP/2 into the VCP diode
 XMPBD VCP VCP VDD VDD sg13_lv_pmos w=2u l=1u         ; VCP diode: its density sets the PMOS units' Vsd
 XMPQ VCN VCP VDD VDD sg13_lv_pmos w=1.5u l=1u        ; 3/4 of the VCP diode's: 3/8 IPUMP into the VCN diode

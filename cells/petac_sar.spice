@@ -1,27 +1,4 @@
-* petac_sar: the SAR control logic of petac (rtl/petac_sar.sv), run as RTL in
-* ngspice's XSPICE d_cosim with Icarus Verilog (ivlng), between bridges.
-*
-* The logic runs in d_cosim and draws no supply current: VDD (VDDD in
-* petac_tdc) connects to nothing, VSS is the reference of the bridges, and
-* the levels follow the parameter vdd (signoff sets it for each corner), not
-* the VDD node. The power bench adds the logic's power from its placed
-* netlist on the kit's cells (flow/logic_power.sh).
-*
-* Build first: make rtl (rtl/rtl.mk) writes build/rtl/petac_sar_cosim.vvp.
-* The path is written with $ROOT, which signoff replaces by the project's root
-* in a bench deck and in every file that the deck includes (signoff reads the
-* includes into the deck it runs, run.sp), and it then links the file into the
-* run folder, since ngspice lowers the case of sim_args. A deck run without
-* signoff must replace $ROOT itself and link the file under a lower-case name.
-* Keep petac_sar out of [library] cells: signoff copies listed cells as they
-* are, without replacing $ROOT. One analysis per ngspice process: Icarus does
-* not start again for a second one (op then tran hangs; see rtl/README.md).
-*
-* Drive: each output is a dac_bridge, an ideal voltage source from VSS that
-* ramps between 0 and vdd in 25 ps whatever it drives. It stands for a strong
-* standard-cell buffer: the gates that it loads neither slow its edges nor
-* take their charge from VDD. A block that needs a real edge or a real supply
-* current from these lines buffers them with its own inverters.
+* petac_sar: the SAR logic (rtl/petac_sar.sv) in ngspice's d_cosim, between bridges
 
 * Logic delay (second review, case S1): the routed netlist's delays from
 * CLKC to B, LATCH and the control lines (flow/run_flow.sh, flow/README.md)
@@ -48,12 +25,18 @@ ain [%vd(CLKC VSS) %vd(EN VSS) %vd(DONE VSS) %vd(CMP VSS)] [d_clk d_en d_done d_
 * petac_sar_cosim sends B5 and RST_TOP inverted, so that the operating point,
 * where d_cosim holds every output at 0, is the reset state (RST_TOP 1, B 32):
 * the ~ below inverts them back. t_logic from the logic's event to the bridge.
+* signoff replaces $ROOT and links the vvp under a lower-case name (ngspice
+* lowers sim_args); keep petac_sar out of [library] cells, and run one
+* analysis per ngspice process (rtl/README.md).
 asar [d_clk d_en d_done d_cmp]
 + [d_b9 d_b8 d_b7 d_b6 ~d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 ~d_rst_top d_latch d_pre_on d_arm_n d_hit_en
 +  d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ready] sar_logic
 .model sar_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/petac_sar_cosim.vvp"] delay={t_logic}
 
-* Outputs: 0 to vdd in 25 ps (10-90% about 20 ps), referred to VSS.
+* Outputs: 0 to vdd in 25 ps (10-90% about 20 ps), referred to VSS, ideal
+* sources that stand for strong standard-cell buffers: the logic draws no
+* supply current here (the power bench adds it from flow/logic_power.sh),
+* and a block that needs a real edge buffers these lines itself.
 aout [d_b9 d_b8 d_b7 d_b6 d_b5 d_b4 d_b3 d_b2 d_b1 d_b0 d_rst_top d_latch d_pre_on d_arm_n d_hit_en
 +     d_c9 d_c8 d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_valid d_ready]
 + [%vd(B9 VSS) %vd(B8 VSS) %vd(B7 VSS) %vd(B6 VSS) %vd(B5 VSS) %vd(B4 VSS) %vd(B3 VSS)

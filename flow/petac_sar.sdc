@@ -40,6 +40,10 @@ foreach port [all_outputs] {
 # clear, the reset switches' booster or the comparator's PRE_ON buffer, with
 # its wire). PRE_ON needs no more: the analog side gives it a cycle and a
 # half to the first LATCH.
+# CODE and VALID change on the same falling edge, and the user samples both
+# on CLKC's next rising edge. VALID is no strobe for CODE: routed, it settles
+# about 0.3 ns before the code's slowest bit, so only this budget, met by
+# both, orders them.
 set_output_delay -clock CLKC -max 1.0 $other_outputs
 set_output_delay -clock CLKC -min 0.0 $other_outputs
 

@@ -100,6 +100,14 @@ commit 8fb8c94; CLKC cycles are 6.25 ns).
 | VALID, CODE | 101.3 to 102.4 ns after STOP; CODE stays until the next conversion starts or EN falls |
 | READY again | 145.1 to 146.1 ns after STOP |
 
+CODE and VALID change together on a falling edge of CLKC and must be
+sampled on CLKC's next rising edge, by a register clocked by CLKC. VALID is
+not a strobe for CODE: in the routed logic VALID settles 1.197 ns and the
+slowest CODE bit 1.499 ns after the falling edge at the slow corner (flow
+bench, flow/README.md), so a register clocked by VALID's rising edge can
+take the previous code. The flow times both to settle at least 1 ns before
+the rising edge.
+
 READY high means that the next HIT is taken. Hits while READY is low are
 ignored and raise no STOP. Every STOP gets a CODE, so the coarse counter
 should be captured on STOP.

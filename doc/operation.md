@@ -27,6 +27,12 @@ T_on after the stop edge, so the pump's switches are fully on before either
 path turns off, which removes the dead zone. The overlap's up and down
 charges cancel, so T_on does not enter the gain.
 
+The delay line and the turn-on delay are capacitor ramps discharged by
+currents copied from the bias bank's VBD, so their delays follow C/I and not
+the gates' speed, which moves with the supply and the corner. Each ramp's
+capacitor hangs from VDD and its detector fires a PMOS threshold below VDD,
+so the swing to the threshold does not depend on VDD either.
+
 No flip-flop is cleared by DONE. Later HIT and CLK edges do nothing until the
 logic drops ARM_N and re-arms the detector. STOP is the stop flip-flop's
 output, buffered, so that a user can take the coarse counter at the same
@@ -113,7 +119,8 @@ reference of ten 1 uA units, which feeds a binary current DAC (1, 2, 4 ... 32
 units) switched by PCODE[5:0]: IPUMP = PCODE x 1 uA. The bits switch at
 the unit gates, so an unselected unit leaks nothing into IPUMP. A separate
 3 uA diode makes VBNC, the comparator's tail reference, and a 5 uA PMOS
-diode VCASP, the gate of the bank's own PMOS cascodes. The bank runs
+diode VCASP, the gate of the bank's own PMOS cascodes. Every branch hangs from the pin's current alone, so the bank has no feedback
+loop and no zero-current state to start from. The bank runs
 whether EN is high or low; PCODE may change only while EN is low, and EN
 then stays low for t_PCODE (60 us) while the pump's filtered gates settle.
 
