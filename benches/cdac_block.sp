@@ -20,6 +20,11 @@
 * Settled values are taken with LATCH low: while it is high the plates move
 * by up to ~0.1% of vd (the comparator's input charge as the latch fires).
 .include benches/tdc_pcode22.inc
+* the DAC's neighbours, for signoff/petac_cdac.toml, which lists the DAC alone
+.include cells/petac_bias.spice
+.include cells/petac_pump.spice
+.include cells/petac_pump_filter.spice
+.include cells/petac_comp.spice
 .param vcm=0.55 vrp=0.725 vrn=0.375 rref=1 cdec=2n rcm=10 ccm=500p
 VDD vdd 0 {vdd}
 * references through the converter's stated source network

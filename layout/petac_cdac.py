@@ -78,7 +78,7 @@ def line_net(bit):
 
 
 def column_lines():
-    """{column: [(net, x offset, [rows])]} for the P side."""
+    """{column: [(bit, x offset, [rows], width)]} for the P side."""
     lines = {}
     for i in range(1, 33):
         rows = {}
@@ -88,9 +88,8 @@ def column_lines():
             (bit, js), = rows.items()
             lines[i] = [(bit, 0.0, js, LINE_W)]
         else:
-            used = [b for b in MIXED_ORDER if b in rows]
-            lines[i] = [(b, (MIXED_ORDER.index(b) - 3) * MIXED_STEP, rows[b], MIXED_W)
-                        for b in used]
+            used = [b for b in MIXED_ORDER + [6, 7, 8, 9] if b in rows]
+            lines[i] = [(b, (n - 3) * MIXED_STEP, rows[b], MIXED_W) for n, b in enumerate(used)]
     return lines
 
 
@@ -626,7 +625,8 @@ def main(lib=None, shift=0.0):
     assert SIDE + 0.3 < x < SIDE + VSS_REACH - 0.3, x
     m2(top, x, router.tracks[("A0", "VSS")], 2.0)
     via_stack(top, x, 2.0, 2, 4)
-    for net, ch in (("VCM", "A0"), ("RST_TOP", "BC"), ("VSS", "A0")):
+    # pins, and the boost's output G for the bench's probe
+    for net, ch in (("VCM", "A0"), ("RST_TOP", "BC"), ("VSS", "A0"), ("G", "BC")):
         x0, x1 = router.extent[(ch, net)]
         label(top, net, (x0 + x1) / 2, router.tracks[(ch, net)])
 

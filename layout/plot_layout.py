@@ -1,5 +1,6 @@
-# petac_pump layout plot (klayout -zz -r layout/plot_layout.py -rd gds=... -rd png=...)
-# Generated file: doc/plots/pump_layout.png is written by `make layout-plot`.
+# Layout plot (klayout -zz -r layout/plot_layout.py -rd gds=... -rd png=... [-rd width=W -rd height=H])
+# Generated files: doc/plots/pump_layout.png is written by `make layout-plot`,
+# doc/plots/cdac_layout.png by `make cdac-layout-plot`.
 import os
 import pya
 
@@ -13,4 +14,5 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, 900, 800)
+size = (int(globals().get("width", 900)), int(globals().get("height", 800)))
+view.save_image(png, *size)

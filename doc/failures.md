@@ -471,3 +471,29 @@ said otherwise.
   fast_hot (agreement), the plates still moving at the read-out. Not kept.
 - Left: the charge deck needs a read-out after PRE_ON has settled, which its
   80 ns event spacing does not leave at 20 ns; the row is met as it stands.
+
+## Drawn DAC: the middle columns' lines coupled by their length
+- Seen: on the first extracted array (TopMetal2 strap over every column, a
+  TopVia2 on each unit, Metal3 lines under the plates) a top plate coupled
+  0.275 fF to each unit's own bottom plate, and 0.1-0.2 fF more to each
+  line of the middle columns (bits 0-5), whatever its weight: carry sums
+  -1.2 fF at n = 6, 7, 8 (Magic on the array alone, the carry script's sums).
+- Cause: Magic couples a TopVia2 to a line below it through every shield,
+  Metal4 and Metal5 planes included (a 16 um line beside a column of
+  TopVia2s: 23 aF with them, none without), about 6 aF a row; and it counts
+  no shield in a MIM's Metal5, so a line under other bits' units also sees
+  their top plates.
+- Fix: the top plates on a TopMetal1 mesh with no TopVia2 in the array, and
+  a Metal4 VSS plane over the lines with a hole only at each unit's own via
+  (0.17 fF worst carry on the array alone).
+
+## Drawn DAC: the units beside the ring coupled differently
+- Seen: with the ring's top plates on VSS, each unit beside the ring
+  columns coupled 13.6 aF less to its top plate than the inner ones, all of
+  it on bit 9 (the outer columns): -0.87 fF on carry 9. With the ring's
+  plates on the top plate's net, the outer columns' lines coupled 0.8 fF
+  more, through the gap between the ring's Metal5 and the Metal4 plane.
+- Fix: the ring's MIMs have both plates on the top plate's net (shorted,
+  dropped by LVS), its Metal5 one band, and the Metal4 plane runs under the
+  ring too: every unit then couples 384 aF, the same to 0.1 aF. The band
+  over Metal4 adds about 117 fF from each top plate to VSS.

@@ -66,21 +66,70 @@ every unit is its own instance so that each has its own mismatch draw.
 Each side has bits 0 to 9 of 2^k unit capacitors (2.0 x 2.0 um cap_cmim,
 about 6.3 fF) and one dummy unit: 1024 units a side. A bit at 1 moves its
 bottom plates from VREFP to VREFN on the P side and from VREFN to VREFP on
-the N side. In the netlist each bit is one cap_cmim with the area and the
-perimeter of its 2^k units, which gives the exact nominal value and, in this
-kit's model, the mismatch of 2^k independent units.
+the N side; the dummy's plate sits where a 1 bit's would (VREFN on the P
+side). The top plates (the MIM's upper plate, the less parasitic one) are
+TOPP and TOPN. In the schematic each bit is one cap_cmim with the area and
+the perimeter of its 2^k units (w l = 4 2^k um2, 2 (w + l) = 8 2^k um),
+which gives the exact nominal value (1.5 fF/um2 and 40 aF/um of perimeter)
+and, in this kit's model (sigma = 1%/sqrt(area)), the mismatch of 2^k
+independent units. Copies made with m would share one draw, and a square of
+2^k units would have the wrong share of perimeter.
 
 The bottom-plate drivers are inverters between the VREFN and VREFP rails
-with full-swing gates. Bits 9 to 7 scale with their capacitance and settle
-over their two cycles; bits 6 to 0 are 2.5 times stronger, because bit 6's
+with full-swing gates, behind two predriver inverters a bit that feed both
+sides. The MSB's are 40 um NMOS (6.2 kohm um at Vgs 0.7 V to VREFN,
+slow_cold) and 70 um PMOS (7.6 kohm um at |Vgs| 0.725 V): about 155 and
+110 ohm on 3.2 pF. Bits 9 to 7 scale with their capacitance and settle over
+their two cycles; bits 6 to 0 are 2.5 times stronger, because bit 6's
 clearing step and bit 5's own step both fall into bit 5's single cycle.
+The PMOS drivers sit in n-wells of their own tied to VREFP, their source:
+with the well at VDD their threshold rose with VDD, and at ss, -20 C,
+1.32 V bit 5's step was 0.33 LSB short 2.8 ns later. Their drains rise at
+most ~10 mV above VREFP, so the wells' junctions never conduct.
 
-The reset switches to VCM are NMOS devices with a bootstrapped gate, one
-bootstrap for both sides, so both switches open at the same instant and
-their charge injection is common mode. A transmission gate at VCM = 0.55 V
-would be below threshold at the slow, cold corner. The bootstrap capacitor
-charges only while RST_TOP is low, which is why the logic holds RST_TOP low
-for two cycles after a long EN low before the first reset.
+The reset switches to VCM are NMOS devices (10 um, ~110 ohm at slow_cold)
+with a bootstrapped gate, one bootstrap for both sides, so both switches
+open at the same instant and their charge injection is common mode; a
+shorted half-width dummy on each top plate, driven by RST_TOP's complement,
+takes back about half of it. A transmission gate at VCM = 0.55 V would be
+below threshold at the slow, cold corner (88 kohm um). While RST_TOP is
+low the bootstrap capacitor CB (296 fF) charges to VDD and the gate G is
+held at 0; while it is high CB's bottom goes to VCM and its top to G, so
+G = VCM + VDD CB / (CB + C_G), about VCM + 0.87 VDD, and no device sees more
+than ~VDD. CB charges only while RST_TOP is low, which is why the logic
+holds RST_TOP low for two cycles after a long EN low before the first reset.
+
+### Drawing (layout/petac_cdac.py)
+
+Each side is a 34 x 34 grid at 4 um: the 32 x 32 units and a ring of
+dummies. Units lie in pairs mirrored about the array's centre lines: the
+columns at each distance from the centre belong to one bit (bit 9 to eight
+pairs, bit 8 to four, bit 7 to two, bit 6 to one), and the two middle
+columns hold bits 5 to 0 and the dummy, in row pairs likewise. The two
+sides are mirror images side by side. The drivers and predrivers lie in
+one strip below both arrays; the reset switches, their dummies and the
+boost with CB lie between the arrays.
+
+The top plates are one TopMetal1 mesh a side, a strap over every row and
+column. Each unit's Metal5 bottom plate drops through Via4 and Via3 to its
+bit's Metal3 line under the column (one line a column, or seven in the
+middle columns); the lines gather on Metal3 tracks below the array, where
+the drivers' outputs meet them. What the top plate couples to a bit's line
+is what the SAR sees as that bit's weight, so every unit is drawn alike: a
+Metal5 VSS grid line between every two plates, a Metal4 VSS plane over the
+lines with a hole only at each unit's own via, and the ring's units with
+both plates on the top plate's net (shorted dummies), so that the outer
+units see what the inner ones see. Every unit then couples the same 384 aF
+to its own plate (Magic), a stub in proportion to each bit's weight, and
+the carry sums delta_n - sum(delta_k, k < n) stay small (cdac_wiring).
+There is no TopVia2 in the array, and the top plates' via stacks between
+the arrays are over 8 um from any line: Magic couples a TopVia2 to lines
+under it through any shield.
+
+The converter benches simulate the extraction merged (layout/merge_cdac.py):
+each bit's units one cap_cmim of their summed area and perimeter, as the
+schematic draws it, the drivers' fingers merged as the pump's are, and every
+wiring capacitor kept.
 
 ## Comparator (petac_comp)
 
