@@ -21,14 +21,14 @@ all: sweep
 include rtl/rtl.mk
 -include layout/layout.mk
 
-sweep: rtl pump-netlist
+sweep: rtl pump-netlist cdac-netlist
 	$(SIGNOFF) sim signoff/petac.toml gain --corner tt
 
 # the measurement code's own tests (model/, flow/)
 pytest:
 	python3 -m pytest -q -p no:cacheprovider tests
 
-test: rtl rtl-test pytest pump-netlist
+test: rtl rtl-test pytest pump-netlist cdac-netlist
 	@set -e; for c in $(CONFIGS); do \
 	  echo "== signoff run $$c"; \
 	  $(SIGNOFF) run $$c; \
@@ -38,7 +38,7 @@ tables:
 	python3 sizing/mos_sweep.py
 	python3 sizing/gate_delay.py
 
-plots: rtl pump-netlist
+plots: rtl pump-netlist cdac-netlist
 	$(SIGNOFF) sim signoff/petac.toml convtime --corner tt
 	python3 doc/plots/plot_conversion.py build/signoff/petac.sim.convtime/spec/convtime/tt/conversion.txt doc/plots/conversion_tt.png
 
@@ -49,7 +49,7 @@ CROSSING_BENCHES := pfd_block pump_block bias_block cdac_block comp_block
 CROSSING_CORNERS := slow_cold_hv fast_hot_lv fast_cold ss_bcs ff_wcs
 # signoff sim exits 1 when a row is missed (recorded, the loop goes on) and 2
 # when a run can't be judged (the target fails).
-crossings: rtl pump-netlist
+crossings: rtl pump-netlist cdac-netlist
 	@mkdir -p build/crossings
 	@status=0; for b in $(CROSSING_BENCHES); do for c in $(CROSSING_CORNERS); do \
 	  echo "== $$b $$c"; \

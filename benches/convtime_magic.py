@@ -1,14 +1,15 @@
-"""convtime_magic: convtime's conversion on the merged pump and on Magic's own.
+"""convtime_magic: convtime's conversion on a drawn block's merged netlist and on Magic's own.
 
-The converter benches simulate the drawn pump with its fingers merged
-(layout/reduce_fingers.py). This bench runs convtime's one conversion at the
-corner twice, once with that netlist (from $SIGNOFF_NETLIST) and once with
-Magic's netlist as extracted, finger by finger, and prints both codes and
-their difference, so that the merge cannot drift from the extraction.
+The converter benches simulate each drawn block with its devices merged
+(layout/reduce_fingers.py for the pump's fingers, layout/merge_cdac.py for
+the DAC's units). This bench runs convtime's one conversion at the corner
+with those netlists (from $SIGNOFF_NETLIST), then once for each drawn block
+with Magic's netlist of that block as extracted, and prints the codes and
+each block's difference, so that no merge can drift from its extraction.
 
-signoff replaces any cell named petac_pump, so Magic's netlist comes in as
-petac_pump_magic: the run's own copy of cells/petac_tdc.spice, found before
-the project's, instantiates it.
+signoff replaces any cell named as the block, so Magic's netlist comes in as
+BLOCK_magic: the run's own copy of cells/petac_tdc.spice, found before the
+project's, instantiates it.
 """
 
 import re
@@ -21,7 +22,8 @@ import blocks  # noqa: E402
 from measure import MeasureError, read_figures  # noqa: E402
 
 ROOT = blocks.ROOT
-MAGIC = ROOT / "build/extracted/petac_pump.spice"
+# the drawn blocks, with their instance in cells/petac_tdc.spice
+INSTANCE = {"petac_pump": "XPUMP", "petac_cdac": "XCDAC"}
 DECK = "benches/convtime.sp"
 # convtime's saves cut to what its measures read
 SAVE = "save v(vdd) v(clk) v(valid) v(ready) v(code)"
@@ -43,28 +45,29 @@ def body():
     return "\n".join(lines)
 
 
-def prepare(folder, magic):
+def prepare(folder, block):
     """A run folder whose cells/ holds the logic's wrapper and, for Magic's
-    pump, the converter that instantiates it."""
+    netlist of the block, the converter that instantiates it."""
     blocks.logic_wrapper(folder)
     tdc = folder / "cells/petac_tdc.spice"
-    if not magic:
+    if not block:
         if tdc.exists():
             tdc.unlink()
         return
-    if not MAGIC.is_file():
-        raise blocks.SimulationError(f"{MAGIC} is missing (make pump-netlist)")
-    pump, count = re.subn(r"^\.subckt petac_pump\b", ".subckt petac_pump_magic", MAGIC.read_text(),
-                          flags=re.M | re.I)
-    pump = re.sub(r"^\.ends petac_pump\b", ".ends petac_pump_magic", pump, flags=re.M | re.I)
+    magic = ROOT / f"build/extracted/{block}.spice"
+    if not magic.is_file():
+        raise blocks.SimulationError(f"{magic} is missing (make pump-netlist cdac-netlist)")
+    netlist, count = re.subn(rf"^\.subckt {block}\b", f".subckt {block}_magic", magic.read_text(),
+                             flags=re.M | re.I)
+    netlist = re.sub(rf"^\.ends {block}\b", f".ends {block}_magic", netlist, flags=re.M | re.I)
     if count != 1:
-        raise MeasureError(f"{MAGIC}: {count} definitions of petac_pump")
-    (folder / "petac_pump_magic.spice").write_text(pump)
-    text, count = re.subn(r"^(XPUMP .*) petac_pump\s*$", r"\1 petac_pump_magic",
+        raise MeasureError(f"{magic}: {count} definitions of {block}")
+    (folder / f"{block}_magic.spice").write_text(netlist)
+    text, count = re.subn(rf"^({INSTANCE[block]} .*) {block}\s*$", rf"\1 {block}_magic",
                           (ROOT / "cells/petac_tdc.spice").read_text(), flags=re.M)
     if count != 1:
-        raise MeasureError("cells/petac_tdc.spice: no XPUMP line")
-    tdc.write_text(f".include {folder / 'petac_pump_magic.spice'}\n" + text)
+        raise MeasureError(f"cells/petac_tdc.spice: no {INSTANCE[block]} line")
+    tdc.write_text(f".include {folder / (block + '_magic.spice')}\n" + text)
 
 
 def main():
@@ -72,14 +75,15 @@ def main():
     deck = Path(env["SIGNOFF_DIR"], "convtime_run.sp")
     deck.write_text(body())
     codes = {}
-    for name in ("merged", "magic"):
+    for block in (None, *INSTANCE):
+        name = block or "merged"
         folder = Path(env["SIGNOFF_DIR"], f"convtime_{name}")
-        prepare(folder, name == "magic")
+        prepare(folder, block)
         _, text = blocks.run(f"convtime_{name}", str(deck), env, pcode=None, minutes=20)
         codes[name] = read_figures(text, ["code"])["code"]
-    print(f"code_merged = {codes['merged']:g}")
-    print(f"code_magic = {codes['magic']:g}")
-    print(f"code_difference = {codes['magic'] - codes['merged']:g}")
+        print(f"code_{name} = {codes[name]:g}")
+    for block in INSTANCE:
+        print(f"{block.removeprefix('petac_')}_code_difference = {codes[block] - codes['merged']:g}")
 
 
 if __name__ == "__main__":
