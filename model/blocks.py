@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import MeasureError, codes_after, intervals, pulse_widths, read_figures, read_wrdata, value_at
+from measure import MeasureError, code_at, codes_after, intervals, pulse_widths, read_figures, read_wrdata, value_at
 
 ROOT = Path(__file__).resolve().parent.parent
 PCODE = {22: "benches/tdc_pcode22.inc", 63: "benches/tdc_pcode63.inc"}
@@ -85,20 +85,19 @@ def run(name, deck, env, params=None, pcode=22, extra="", minutes=40):
 # ---- the blocks ---------------------------------------------------------------
 
 EDGE = 25e-12
-WALK = [1023, 896, 768, 640, 576, 448, 384, 256, 128, 0]
 
 
 def dac_schedule():
     """Steps (time, RST_TOP, word) of the DAC deck, and the times to read Vd.
 
     Ten carry steps 50 ns apart, each a 30 ns reset at word 2^k - 1, then
-    word 2^k 6.25 ns after the release; then a reset at word 512 and the
-    walk over WALK, 10 ns a word. Vd is read 50 ps before each change.
+    word 2^k 6.25 ns after the release; then a reset at word 512, read after
+    its release. Vd is read 50 ps before each change.
     RST_TOP is high at the operating point, as the logic holds it, and low
     from 0.5 ns for the booster to charge.
     """
     steps = [(0.0, 1, 0), (0.5e-9, 0, 0)]
-    reads = {"before": [], "after": [], "walk": []}
+    reads = {"before": [], "after": []}
     t = 5e-9
     for k in range(10):
         steps += [(t, 1, 2**k - 1), (t + 30e-9, 0, 2**k - 1), (t + 36.25e-9, 0, 2**k)]
@@ -107,9 +106,6 @@ def dac_schedule():
         t += 50e-9
     steps += [(t, 1, 512), (t + 30e-9, 0, 512)]
     reads["zero"] = t + 36.2e-9
-    for j, word in enumerate(WALK):
-        steps.append((t + 36.25e-9 + 10e-9 * j, 0, word))
-        reads["walk"].append(t + 46.2e-9 + 10e-9 * j)
     return steps, reads
 
 
@@ -134,22 +130,18 @@ def word_sources(steps):
 
 
 def dac_weights(env):
-    """Bit weights (V, bit 0 first) at the threshold, and the plates' map.
-
-    Returns {weights, x, y, e}: x is the small-signal plate voltage that each
-    walk word should give and y the Vd that it gave (for linearise), e what
-    the reset switches leave as they open.
-    """
+    """Bit weights (V, bit 0 first) at the threshold, and what the reset
+    switches leave as they open: {weights, e}."""
     steps, reads = dac_schedule()
     folder = Path(env["SIGNOFF_DIR"], "dac")
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "words.inc").write_text(word_sources(steps))
     folder, _ = run("dac", "model/decks/dac.sp", env)
     time, wave = read_wrdata(folder / "dac.txt", ["vd"])
-    return weights_from_walk(time, wave["vd"], reads)
+    return weights_from_carries(time, wave["vd"], reads)
 
 
-def weights_from_walk(time, vd, reads):
+def weights_from_carries(time, vd, reads):
     carries = [value_at(time, vd, a) - value_at(time, vd, b) for a, b in zip(reads["before"], reads["after"])]
     weights = []
     for carry in carries:
@@ -157,38 +149,51 @@ def weights_from_walk(time, vd, reads):
     weights = np.array(weights)
     if np.any(weights <= 0) or carries[0] <= 0:
         raise MeasureError("a bit moves the plates the wrong way")
-    zero = value_at(time, vd, reads["zero"])
-    dac = lambda word: sum(weights[k] for k in range(10) if (word >> k) & 1)
-    x = np.array([zero + dac(512) - dac(word) for word in WALK])
-    y = np.array([value_at(time, vd, at) for at in reads["walk"]])
-    return {"weights": weights, "x": x, "y": y, "e": zero}
+    return {"weights": weights, "e": value_at(time, vd, reads["zero"])}
 
 
-CHARGE_TIMES = {22: [0.5e-9, 5e-9, 12e-9, 20e-9], 63: [0.5e-9, 3e-9, 6e-9, 9e-9]}
+# each within full scale at every corner, since the plates are read where the
+# word cancels the charge: at PCODE 63 full scale comes at 7.1 ns at fast_hot
+CHARGE_TIMES = {22: [0.5e-9, 5e-9, 12e-9, 20e-9], 63: [0.5e-9, 2.5e-9, 4.5e-9, 6.5e-9]}
+CHARGE_PRE_ON = 15e-9   # PRE_ON after the CLK edge: DONE, then 13-18 ns in the converter
+CHARGE_READ = 54.4e-9   # the plates read after the CLK edge, the word then within an LSB
 
 
-def charge(env, pcode=22):
-    """Measured intervals, U and D widths and V0 of the charge deck's four events."""
+def charge(env, lsb, pcode=22):
+    """Measured intervals, U and D widths, and the plates near the threshold
+    (Vd and the word there) of the charge deck's four events; lsb is the
+    DAC's LSB on the plates (V), with which the deck finds the word."""
     times = CHARGE_TIMES[pcode]
     params = {f"t{k + 1}": f"{t * 1e9:g}n" for k, t in enumerate(times)}
+    params.update({"lsbv": f"{lsb:.6g}", "pon": f"{CHARGE_PRE_ON * 1e9:g}n", "tread": f"{CHARGE_READ * 1e9:g}n"})
     folder, _ = run(f"charge{pcode}", "model/decks/charge.sp", env, params, pcode)
     vdd = float(env["SIGNOFF_VDD"])
-    time, wave = read_wrdata(folder / "charge.txt", ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"])
-    return events_from_charge(time, wave, vdd)
+    names = ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"] + [f"v(b{k})" for k in range(9, -1, -1)]
+    time, wave = read_wrdata(folder / "charge.txt", names)
+    return events_from_charge(time, wave, vdd, lsb)
 
 
-def events_from_charge(time, wave, vdd):
+def events_from_charge(time, wave, vdd, lsb, read=CHARGE_READ):
+    """Each event's interval, U's width less it, D's width (T_on), and Vd and
+    the word at `read` after the CLK edge. Vd there must be within two LSB
+    (lsb, V) of the threshold: that is where the deck has set the word, and
+    where the plates' map is the small-signal one that the SAR sees."""
     starts, lengths = intervals(time, wave["v(hit_pin)"], wave["v(clk_pin)"], vdd / 2)
     ups = pulse_widths(time, wave["v(u)"], vdd / 2)
     downs = pulse_widths(time, wave["v(d)"], vdd / 2)
     if len(ups) != len(starts) or len(downs) != len(starts):
         raise MeasureError(f"{len(starts)} hits, {len(ups)} U pulses, {len(downs)} D pulses")
-    v0 = [value_at(time, wave["vd"], start + length + 6e-9) for start, length in zip(starts, lengths)]
+    bits = [wave[f"v(b{k})"] for k in range(9, -1, -1)]
+    at = [start + length + read for start, length in zip(starts, lengths)]
+    v0 = np.array([value_at(time, wave["vd"], t) for t in at])
+    if np.any(np.abs(v0) > 2 * lsb):
+        raise MeasureError(f"the plates read {np.max(np.abs(v0)) / lsb:.3g} LSB off the threshold, over 2")
     return {
         "interval": lengths,
         "u_extra": np.array([width for _, width in ups]) - lengths,
         "t_on": np.array([width for _, width in downs]),
-        "v0": np.array(v0),
+        "v0": v0,
+        "word": np.array([code_at(time, bits, t, vdd) for t in at]),
     }
 
 

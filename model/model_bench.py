@@ -12,7 +12,7 @@ from pathlib import Path
 import numpy as np
 
 import blocks
-from petac_model import PEDESTAL, PRESET, Params, fit_transfer, linearise, linearity, precision
+from petac_model import PEDESTAL, Params, fit_transfer, linearity, precision
 
 T_LOW, T_HIGH = 0.5e-9, 20e-9
 FINE_HIGH = 8e-9          # the 10 ps setting's range at most, 1023 codes of ~9.8 ps less the pedestal
@@ -24,11 +24,11 @@ SEED = 20261222           # the noise draws of the precision figures
 def converter(env, dac, pcode, comp=(0.0, 0.0), jitter=0.0):
     """Params at one PCODE from the DAC's, the pump's and the charge simulations."""
     i_up, i_dn, freq, psd = blocks.pump(env, pcode)
-    events = blocks.charge(env, pcode)
-    g = linearise(dac["x"], dac["y"])
     weights, e = dac["weights"], dac["e"]
+    events = blocks.charge(env, float(np.sum(weights)) / 1023, pcode)
     word = lambda value: sum(weights[k] for k in range(10) if (value >> k) & 1)
-    vq = g(events["v0"]) + word(PRESET) - word(PEDESTAL)
+    # the plates near the threshold, as the SAR's last decisions see them
+    vq = events["v0"] + np.array([word(w) for w in events["word"]]) - word(PEDESTAL)
     t_on = float(np.mean(events["t_on"]))
     fit = fit_transfer(events["interval"], vq - e, i_up, i_dn, t_on)
     params = Params(i_up=i_up, i_dn=i_dn, t_on=t_on, t_u=fit["t_u"], c=fit["c"], tau=fit["tau"],

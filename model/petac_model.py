@@ -221,15 +221,3 @@ def precision(params, t_points, rng, draws=2000):
         error = estimate - t
         result.append(float(np.sqrt(np.mean((error - error.mean()) ** 2))))
     return np.array(result)
-
-
-def linearise(x, y, degree=5):
-    """The map from a plate voltage read far from the threshold (y) to the
-    small-signal one (x): a polynomial x = g(y) through the DAC walk's points."""
-    x = np.asarray(x, dtype=float)
-    y = np.asarray(y, dtype=float)
-    if len(x) <= degree or len(x) != len(y):
-        raise ValueError("too few walk points for the plate map")
-    if np.any(np.diff(y[np.argsort(x)]) <= 0):
-        raise ValueError("the plate voltage does not rise with the charge")
-    return np.poly1d(np.polyfit(y, x, degree))

@@ -11,10 +11,11 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import blocks  # noqa: E402
 from measure import MeasureError, codes_after, crossings, intervals, read_figures, read_wrdata, worst  # noqa: E402
-from petac_model import Params, fit_transfer, linearise, linearity, precision  # noqa: E402
+from petac_model import Params, fit_transfer, linearity, precision  # noqa: E402
 
 CASES = ROOT / "tests/cases/model"
-CHARGE = ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"]
+CHARGE = ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"] + [f"v(b{k})" for k in range(9, -1, -1)]
+GARBLED = ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"]   # the columns of the garbled cases
 CONVERSIONS = ["v(hit_pin)", "v(clk_pin)", "v(valid)"] + [f"v(c{k})" for k in range(9, -1, -1)]
 VDD = 1.2
 
@@ -33,29 +34,42 @@ def ideal(lsb_ps=25.0, weights=None, **extra):
 
 def test_charge_events_of_an_ideal_waveform():
     time, wave = read_wrdata(CASES / "charge_ideal.txt", CHARGE)
-    events = blocks.events_from_charge(time, wave, VDD)
+    events = blocks.events_from_charge(time, wave, VDD, 0.6e-3, read=30e-9)
     assert events["interval"] == pytest.approx([2e-9, 9e-9], abs=1e-13)
     assert events["u_extra"] == pytest.approx([1.1e-9, 1.1e-9], abs=1e-13)
     assert events["t_on"] == pytest.approx([0.25e-9, 0.25e-9], abs=1e-13)
-    # 24 mV/ns over t + 0.85 ns from -0.3 V
-    assert events["v0"] == pytest.approx([-0.3 + 0.024 * 2.85, -0.3 + 0.024 * 9.85], abs=1e-9)
+    # 24 mV/ns over t + 0.85 ns from -0.3002 V, then the nearest word's step
+    assert list(events["word"]) == [126, 406]
+    assert events["v0"] == pytest.approx([-0.2e-3, -0.2e-3], abs=1e-9)
+    charge = events["v0"] + (events["word"] - 512) * 0.6e-3
+    assert charge == pytest.approx([-0.3002 + 0.024 * 2.85, -0.3002 + 0.024 * 9.85], abs=1e-9)
+
+
+def test_plates_read_far_from_the_threshold_fail():
+    time, wave = read_wrdata(CASES / "charge_ideal.txt", CHARGE)
+    # before the word's step the plates are hundreds of LSB off
+    with pytest.raises(MeasureError, match="off the threshold"):
+        blocks.events_from_charge(time, wave, VDD, 0.6e-3, read=20e-9)
+    # and 0.2 mV is over two LSB of 0.05 mV
+    with pytest.raises(MeasureError, match="off the threshold"):
+        blocks.events_from_charge(time, wave, VDD, 0.05e-3, read=30e-9)
 
 
 def test_swapped_start_and_stop_shows():
     time, wave = read_wrdata(CASES / "charge_swapped.txt", CHARGE)
     with pytest.raises(MeasureError, match="alternate"):
-        blocks.events_from_charge(time, wave, VDD)
+        blocks.events_from_charge(time, wave, VDD, 0.6e-3, read=30e-9)
 
 
 @pytest.mark.parametrize("name", ["charge_garbled.txt", "charge_badnumber.txt", "no_such_file.txt"])
 def test_garbled_or_missing_waveform_fails(name):
     with pytest.raises(MeasureError):
-        read_wrdata(CASES / name, CHARGE)
+        read_wrdata(CASES / name, GARBLED)
 
 
 def test_wrong_columns_fail():
     with pytest.raises(MeasureError, match="columns"):
-        read_wrdata(CASES / "charge_ideal.txt", ["v(clk_pin)", "v(hit_pin)", "v(u)", "v(d)", "vd"])
+        read_wrdata(CASES / "charge_ideal.txt", ["v(clk_pin)", "v(hit_pin)"] + CHARGE[2:])
 
 
 def test_conversions_give_intervals_and_codes():
@@ -110,13 +124,17 @@ def test_worst_takes_the_largest_magnitude_in_any_order(values):
 def test_dac_weights_from_carry_steps():
     # carry steps of exactly one LSB rebuild binary weights
     reads = {"before": [1e-9 * k for k in range(10)], "after": [1e-9 * k + 0.5e-9 for k in range(10)],
-             "zero": 20e-9, "walk": [21e-9 + 1e-9 * j for j in range(len(blocks.WALK))]}
+             "zero": 20e-9}
     time = np.arange(0, 40e-9, 0.25e-9)
-    vd = np.zeros(time.shape)
+    vd = np.where(time >= 19e-9, 0.1e-3, 0.0)
     for k in range(10):
         vd = np.where((time >= reads["after"][k] - 0.25e-9) & (time < reads["after"][k] + 0.25e-9), -0.6e-3, vd)
-    result = blocks.weights_from_walk(time, vd, reads)
+    result = blocks.weights_from_carries(time, vd, reads)
     assert result["weights"] == pytest.approx([0.6e-3 * 2**k for k in range(10)], rel=1e-9)
+    assert result["e"] == pytest.approx(0.1e-3, abs=1e-12)
+    # a bit that moves the plates the wrong way
+    with pytest.raises(MeasureError, match="wrong way"):
+        blocks.weights_from_carries(time, -vd, reads)
 
 
 # ---- the model's equations ----------------------------------------------------
@@ -178,15 +196,6 @@ def test_precision_of_quantization_alone_and_with_noise():
     # (the last decisions see it; the rest are far from their threshold)
     added = np.sqrt(more**2 - (25e-12) ** 2 / 12) / 25e-12
     assert np.all((added > 0.7) & (added < 1.2))
-
-
-def test_plate_map_inverts_a_gain():
-    x = np.linspace(-0.3, 0.3, 10)
-    y = x * (1 + 0.08 * np.abs(x))
-    g = linearise(x, y)
-    assert g(y) == pytest.approx(x, abs=2e-4)
-    with pytest.raises(ValueError):
-        linearise(x, -y)
 
 
 def test_a_bit_of_one_unit_too_few_loses_codes():

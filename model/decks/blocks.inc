@@ -1,7 +1,7 @@
 * blocks.inc: the converter's analog blocks without the PFD and the logic
 * As in the converter: references and IBIAS through the stated source network,
 * the pump on the DAC's top plates, the comparator on them with LATCH low.
-* The deck gives u, d, rst, b9..b0 and the PCODE bits p5..p0.
+* The deck gives u, d, rst, b9..b0, pre_on and the PCODE bits p5..p0.
 .param vcm=0.55 vrp=0.725 vrn=0.375 rref=1 cdec=2n rcm=10 ccm=500p
 
 VDD vdd 0 {vdd}
@@ -30,8 +30,6 @@ XBIAS vdd 0 ibias p5 p4 p3 p2 p1 p0 ipump vcasp vbnc vbd petac_bias
 XPUMP vdd 0 ipump u d topp topn vcm ng pd pg petac_pump
 XPF vdd 0 ipump ng pd pg petac_pump_filter
 XCDAC vdd 0 topp topn vcm vrefp vrefn rst b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 petac_cdac
-* PRE_ON high: the plates carry the biased preamplifier, whose input
-* capacitance they have at every decision
-XCOMP vdd 0 topp topn 0 vdd vbnc cmp petac_comp
+XCOMP vdd 0 topp topn 0 pre_on vbnc cmp petac_comp
 CQ cmp 0 5f
 .ic v(xcomp.qi)=0

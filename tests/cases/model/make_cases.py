@@ -35,27 +35,34 @@ def pulse(time, rise, width, edge=20e-12):
 
 
 def charge_case():
-    """Two events of the charge deck: hits at 45 and 125 ns, CLK 2 and 9 ns
-    later; U lasts the interval plus 1.1 ns, D 0.25 ns from the CLK edge plus
-    0.85 ns; Vd ramps at 24 mV/ns while U is on alone, from -0.3 V."""
-    hits, lengths = [45e-9, 125e-9], [2e-9, 9e-9]
+    """Two events of the charge deck, 130 ns apart: hits at 45 and 175 ns,
+    CLK 2 and 9 ns later; U lasts the interval plus 1.1 ns, D 0.25 ns from
+    the CLK edge plus 0.85 ns; Vd ramps at 24 mV/ns while U is on alone,
+    from -0.3002 V. The word is 512 from the start and, 25 ns after each CLK
+    edge, the one nearest the charge (0.6 mV an LSB): 126 and 406, which
+    leave Vd at -0.2 mV; 512 again from the next event's start."""
+    hits, lengths, words = [45e-9, 175e-9], [2e-9, 9e-9], [126, 406]
     corners = []
     for h, t in zip(hits, lengths):
-        corners += [h, h + 3e-9, h + t, h + t + 3e-9, h + 0.25e-9, h + t + 1.35e-9, h + t + 1.1e-9]
-    time = grid(160e-9, corners)
+        corners += [h, h + 3e-9, h + t, h + t + 3e-9, h + 0.25e-9, h + t + 1.35e-9, h + t + 1.1e-9, h + t + 25e-9]
+    time = grid(270e-9, corners)
     hit = sum(pulse(time, h, 3e-9) for h in hits)
     clk = sum(pulse(time, h + t, 3e-9) for h, t in zip(hits, lengths))
     u = sum(pulse(time, h + 0.25e-9, t + 1.1e-9) for h, t in zip(hits, lengths))
     d = sum(pulse(time, h + t + 1.1e-9, 0.25e-9) for h, t in zip(hits, lengths))
-    vd = np.full(time.shape, -0.3)
-    for h, t in zip(hits, lengths):
+    vd = np.full(time.shape, -0.3002)
+    word = np.full(time.shape, 512)
+    for h, t, w in zip(hits, lengths, words):
         start, stop = h + 0.25e-9, h + t + 1.1e-9   # U alone until D rises
-        inside = (time >= start) & (time < 80e-9 + h - 45e-9)
-        vd = np.where(inside, -0.3 + 0.024e9 * np.clip(time - start, 0, stop - start), vd)
-    write("charge_ideal.txt", ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"],
-          np.column_stack([time, hit, clk, u, d, vd]))
-    write("charge_swapped.txt", ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"],
-          np.column_stack([time, clk, hit, u, d, vd]))
+        inside = (time >= start) & (time < h + 85e-9)
+        vd = np.where(inside, -0.3002 + 0.024e9 * np.clip(time - start, 0, stop - start), vd)
+        step = (time >= h + t + 25e-9) & (time < h + 85e-9)
+        vd = np.where(step, vd + (512 - w) * 0.6e-3, vd)
+        word = np.where(step, w, word)
+    bits = [VDD * ((word >> k) & 1) for k in range(9, -1, -1)]
+    columns = ["v(hit_pin)", "v(clk_pin)", "v(u)", "v(d)", "vd"] + [f"v(b{k})" for k in range(9, -1, -1)]
+    write("charge_ideal.txt", columns, np.column_stack([time, hit, clk, u, d, vd] + bits))
+    write("charge_swapped.txt", columns, np.column_stack([time, clk, hit, u, d, vd] + bits))
 
 
 def conversions_case():

@@ -471,3 +471,83 @@ said otherwise.
   fast_hot (agreement), the plates still moving at the read-out. Not kept.
 - Left: the charge deck needs a read-out after PRE_ON has settled, which its
   80 ns event spacing does not leave at 20 ns; the row is met as it stands.
+
+## Model agreement: the charge was taken with the preamplifier on and read far off balance
+- Seen: agreement 2 LSB at tt and fast_hot (tt: mean +0.44 LSB, the model
+  high from 13.5 ns). A scratch copy of the agreement's conversions that
+  saved the plates (tt, seven intervals, reltol 1e-4) gave the transistor's
+  plates less the model's at the last decisions: +0.76 LSB at 0.5 ns, +0.87
+  at 5.7 ns, +0.26 at 10.9 ns, falling to -1.26 LSB at 20 ns.
+- Cause, two parts of about 1 LSB each (scratch copies of the charge deck
+  at tt, the plates read within an LSB of the threshold unless said):
+  (1) PRE_ON. With the preamplifier off while the pump charges, as in the
+  converter, the plates end +0.94, +0.68, 0.00 and -0.59 LSB from where
+  they end with it on, at 0.5, 5, 12 and 20 ns: about 0.2% of where they
+  stand at word 512 after the charge, nothing where they end near balance.
+  Without the biased input pair's gate capacitance the same charge moves
+  them about 11% further (at 0.5 ns, 447 against 402 LSB-equivalent at
+  word 512), and the charge that the pump leaves depends on that swing.
+  (2) The read. The deck read the plates at word 512, hundreds of LSB off
+  balance, and took them back to the threshold through a degree-5
+  polynomial fitted to a walk over ten DAC words, which missed the walk's
+  own points by up to 0.41 LSB and the charge by +0.26, +0.23, 0.00 and
+  +0.98 LSB against reads near the threshold.
+- Why the earlier attempt gave 30-38 LSB: it read the plates at word 512
+  5 ns after PRE_ON rose. Far off balance the input pair is wholly steered
+  and its gate charge follows the tail current, which settles for about
+  100 ns after the turn-on (VBNC, review F1): at 0.5 ns the reading through
+  the map was 102.0 LSB 5 ns after PRE_ON, 89.4 after 20 ns, 72.4 after
+  60 ns and 70.2 after 95 ns, against 71.6 read near the threshold. Near
+  balance a reading settles within 0.02 LSB 8 ns after a word step.
+- Fix: the charge deck runs PRE_ON as the converter does (low through the
+  reset, arming and charge, high 15 ns after the CLK edge; 12 and 18 ns
+  gave the same charge within 0.005 LSB), pauses at the first LATCH's
+  instant to set the word that cancels the charge, pauses 10 ns later to
+  correct it from the plates, and reads them within an LSB of the threshold
+  20 ns after that; the walk and the map are gone. Its steps are
+  trapezoidal of at most 500 ps, as in the converter benches (gear with
+  100 ps read 0.12-0.18 LSB lower). LATCH pulses through the read window
+  and a hit 7.5 ns after ARM_N moved the charge by under 0.02 LSB. The
+  model's plates less the transistor's on the same scratch conversions:
+  -0.25 to +0.03 LSB. agreement: 1 LSB at tt, slow_cold, slow_hot and
+  fast_hot (means +0.31, -0.06, +0.31, +0.13 LSB), against 2, 1, 1, 2 (CI
+  run of commit 8fb8c94); the model_agreement_1lsb row holds it. At
+  PCODE 63 the charge deck's intervals are 0.5 to 6.5 ns (were 9 ns), since
+  the plates can be read near the threshold only below full scale (7.1 ns
+  at fast_hot).
+- The fitted droop is now 1.6 to 2.7 us at every corner (model: 2104,
+  2675, 1584 and 2030 ns at tt, slow_cold, slow_hot, fast_hot; 5256, 1167,
+  950 and 85788 ns before). At slow_hot its bow, 36.5 LSB/ns over 1584 ns,
+  0.023 LSB/ns2, is the one the carries bench's inputs show (a quadratic
+  through its eight inputs: 0.022 LSB/ns2; 0.024 at the earlier
+  intervals). The INL after gain and offset trim is 0.60, 0.43, 0.74 and
+  0.69 LSB (0.24, 1.00, 1.23 and 0.02 before).
+
+## Carries: fixed intervals missed the carries (review F2)
+- Seen: at slow_hot the carries bench's fixed intervals gave codes 124/125,
+  253/254, 510/511 and 766/767: no pair crossed a carry.
+- Cause: the intervals were centred by hand on the converter of an earlier
+  commit; the offsets moved when the pump and PFD were redrawn.
+- Fix: two calibration conversions (1.5 and 18.5 ns) and a line through
+  their inputs (code plus final residue) place each pair's first conversion;
+  the second is placed from the first's own input, because the transfer
+  bows and the line missed the 512 carry by 0.9 LSB (first conversion at
+  512.40 LSB for 511.5). The run pauses after each code and alters the next
+  hit. At slow_hot: inputs 127.55/128.59, 255.80/256.60, 511.52/512.40 and
+  767.39/768.54 LSB. Each pair's inputs must straddle its carry: a scratch
+  run with the line's slope 1.2 times too steep placed the pairs about 256,
+  512 and 768 at 236.5/253.2, 450.5/502.4 and 663.4/750.5 LSB, printed
+  three ERROR lines and no figure, and signoff gave the three carries rows
+  no value.
+
+## Comparator: bit 9 decided wrong at the 512 carry, PCODE 22, slow_hot (review F1)
+- Seen: carries at slow_hot (the bench above): input 512.40 LSB gave code
+  511 and input 511.52 gave 512, final residues 1.398 and -0.478 LSB
+  (carries_decisions_high and carries_decisions_low missed). No conversion
+  had come within an LSB of 512 at slow_hot before.
+- Cause: bit 9's decision is the first after PRE_ON rises and lay within
+  0.5 LSB of its threshold; the logic took the comparator's held Q, the
+  previous code's bit 0 (256, even: bit 9 cleared; 511, odd: kept), as
+  review F1 describes for PCODE 63.
+- Fix: in the comparator (review F1: VBNC held). Until then the two carries
+  decision rows miss at slow_hot; the latch residue row is met (0.032 LSB).

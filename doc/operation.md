@@ -129,6 +129,40 @@ code is latched with VALID as the next reset starts. With no hit for 256
 cycles the logic resets and presets again, because the top plates float
 while armed and leak at the fast, hot corner.
 
+## The model (model/)
+
+petac_model.py writes the converter as equations: the pump's charge as a
+differential plate voltage Vq(t) = (I_up s (1 - s / 2 tau) - I_dn T_on) / C
+with s the interval plus U's extra width, the DAC's bit weights as the
+comparator sees them at its threshold, and the SAR's search from the preset
+word 512 against the comparator's offset, with the edge jitter, the pump's
+current noise, kT/C and the comparator's noise added for the precision.
+Every parameter comes from simulations of the blocks at the corner
+(model/blocks.py, decks in model/decks/):
+
+- dac: each bit's weight from its carry step at the threshold (reset at word
+  2^k - 1, then 2^k), the preamplifier biased, as at every decision;
+- pump: the up and down currents at VCM and the current noise (.noise);
+- charge: four intervals, each run as the logic runs a conversion. PRE_ON
+  is low while the pump charges and rises about 15 ns after the stop edge,
+  as DONE's synchroniser makes it do. The plates are then read where the
+  SAR decides, within an LSB of the threshold: the deck pauses at the first
+  LATCH's instant, sets the word that cancels the charge read at 512,
+  pauses 10 ns later to correct it from the plates, and reads them 20 ns
+  after that. From these readings the fit gives C, t_u and tau;
+- comp_offset, comp_noise and pfd_jitter: the comparator's offset and noise
+  and the stop edge's jitter.
+
+The charge must be taken with the preamplifier off, because the pump leaves
+a charge on the plates that depends on how far they move while it charges,
+and they move about 11% further without the biased input pair's gate
+capacitance. And it must be read near the threshold: hundreds of LSB off
+balance the input pair is wholly steered, its gate charge follows a tail
+current that settles for some 100 ns after PRE_ON rises, and the plates' map
+there is not the small-signal one of the decisions. doc/failures.md has the
+figures. The agreement bench holds the model's codes against sixteen
+transistor conversions of the whole converter at each corner.
+
 ## Bench sources
 
 The benches feed HIT, CLK and CLKC through a two-inverter driver of kit
