@@ -89,7 +89,10 @@ def column_lines():
             lines[i] = [(bit, 0.0, js, LINE_W)]
         else:
             used = [b for b in MIXED_ORDER + [6, 7, 8, 9] if b in rows]
-            lines[i] = [(b, (n - 3) * MIXED_STEP, rows[b], MIXED_W) for n, b in enumerate(used)]
+            if len(used) < 7:
+                used.insert(1, None)      # a free track beside the first, bit 5's
+            lines[i] = [(b, (n - 3) * MIXED_STEP, rows[b], MIXED_W) for n, b in enumerate(used)
+                        if b is not None]
     return lines
 
 
@@ -127,8 +130,12 @@ def draw_array(lib):
 
     # Metal5: the ring's bottom plates one band on the top plate's net
     # (dummies shorted, dropped by LVS), tied to the mesh at the two outer
-    # top corners, far from any line; VSS grid lines between all the plates
-    # inside it, so that every plate has the same neighbours.
+    # top corners, far from any line. Inside it a VSS frame, and a VSS line
+    # between every two columns: every column then sees what the others
+    # see (the frame's effect falls on rows 1 and 32 of each alike), and no
+    # bottom plate sits beside a top plate's band. Lines between every two
+    # plates both ways, 0.24 um off, added ~3 fF of sidewall to each unit's
+    # bottom plate and slowed bit 5's step past its row at slow_hot.
     e = PITCH - 0.4                                   # band's inner edge
     for a, b in ((0.4, e), (SIDE - e, SIDE - 0.4)):
         rect(half, M5, a, 0.4, b, SIDE - 0.4)
@@ -138,9 +145,10 @@ def draw_array(lib):
         rect(half, TM1, f(lo - 0.82), hi, f(lo + 0.82), SIDE + 1.82)
         rect(half, TM1, f(-1.82), SIDE - 0.4, f(lo + 0.82), SIDE + 1.82)   # MIM.e: 0.6 off the MIM
         rect(half, TV1, f(-1.0) - 0.21, SIDE + 0.79, f(-1.0) + 0.21, SIDE + 1.21)
-    g = 0.16                                          # M5.e: 0.24 beside wide plates
+    g = 0.1                                           # 0.3 off band and plates (M5.e: 0.24)
     for k in range(1, NCELL):
         rect(half, M5, k * PITCH - g, PITCH - g, k * PITCH + g, SIDE - PITCH + g)
+    for k in (1, NCELL - 1):
         rect(half, M5, PITCH - g, k * PITCH - g, SIDE - PITCH + g, k * PITCH + g)
 
     # bottom plates: Via4 and Via3 from each plate to its bit's Metal3 line,
@@ -177,7 +185,7 @@ def draw_array(lib):
     # would couple to their top plates. Under the ring too: without it the
     # outer columns' lines couple to the ring's band through the gap
     # (+0.8 fF each). It reaches out beside the bottom ring for its VSS
-    # ties, and meets the grid through Via4s.
+    # ties, and meets the VSS frame through Via4s.
     for i in range(NCELL):
         for j in range(NCELL):
             x0, y0 = i * PITCH, j * PITCH
@@ -191,9 +199,10 @@ def draw_array(lib):
             rect(half, M4, a0, y0, a1, b0)
             rect(half, M4, a0, b1, a1, y1)
     rect(half, M4, SIDE, 0, SIDE + VSS_REACH, PITCH)
-    for i in range(2, NCELL - 1):
-        for j in range(1, NCELL - 1, 2):
-            rect(half, V4, i * PITCH - 0.095, j * PITCH - 0.095, i * PITCH + 0.095, j * PITCH + 0.095)
+    for i in range(1, NCELL):
+        for j in range(1, NCELL, 2):
+            if (i in (1, NCELL - 1)) != (j in (1, NCELL - 1)):    # on the frame, not its corners (M5.c1)
+                rect(half, V4, i * PITCH - 0.095, j * PITCH - 0.095, i * PITCH + 0.095, j * PITCH + 0.095)
     return half, ends
 
 
@@ -230,9 +239,9 @@ def mos(kind, w, ng, length=0.13):
 
 # bit: bottom-plate driver NMOS and PMOS (w, fingers), predriver NMOS and PMOS
 DRIVER = {9: ((40, 8), (70, 14)), 8: ((20, 4), (35, 7)), 7: ((10, 2), (17.5, 4)),
-          6: ((12.5, 3), (22, 5)), 5: ((6.25, 2), (11, 3)), 4: ((3.1, 1), (5.5, 2)),
-          3: ((1.6, 1), (2.75, 1)), 2: ((0.8, 1), (1.4, 1)), 1: ((0.5, 1), (0.9, 1)),
-          0: ((0.5, 1), (0.9, 1))}
+          6: ((20, 4), (22, 5)), 5: ((10, 2), (11, 3)), 4: ((5, 1), (5.5, 2)),
+          3: ((2.5, 1), (2.75, 1)), 2: ((1.3, 1), (1.4, 1)), 1: ((0.8, 1), (0.9, 1)),
+          0: ((0.8, 1), (0.9, 1))}
 PRE = {9: ((4, 1), (8, 2)), 8: ((2, 1), (4, 1)), 7: ((1, 1), (2, 1)), 6: ((1.2, 1), (2.4, 1)),
        5: ((0.6, 1), (1.2, 1))}
 PRE_SMALL = ((0.5, 1), (1, 1))

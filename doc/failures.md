@@ -497,3 +497,22 @@ said otherwise.
   dropped by LVS), its Metal5 one band, and the Metal4 plane runs under the
   ring too: every unit then couples 384 aF, the same to 0.1 aF. The band
   over Metal4 adds about 117 fF from each top plate to VSS.
+
+## Drawn DAC: bit 5's step slow on the extraction at the slow corners
+- Seen: on the first extraction (a VSS grid line 0.24 um beside every
+  plate) cdac_block's bit5_settle_err_lsb was -0.29 at slow_hot (-0.05 on
+  the schematic), over the converter's 0.25 LSB row; with lines only
+  between columns, -0.44 at slow_cold and -0.24 at slow_hot (signoff sim
+  signoff/petac_cdac.toml cdac_block, --samples 0).
+- Cause: each unit's bottom plate carried 4.4 fF to VSS (Metal5 sidewall to
+  the grid, about 2.6 fF, and the Metal4 shield), 3.0 fF with lines between
+  columns only, against the 0.3 fF a unit that the schematic had assumed;
+  bit 5's NMOS driver, near saturation with 0.2 V of overdrive at the slow
+  corners, slewed its plate (0.24 V/ns) into the LATCH window. Bit 5's line
+  also coupled 48 fF to bit 4's beside it, which dragged bit 4's quiet plate
+  15 mV.
+- Tried: a free track between bit 5's and bit 4's lines in the middle
+  columns (23 fF between them): -0.41 at slow_cold. Kept.
+- Fix: the NMOS drivers of bits 6-0 1.6 times wider (bit 5 10 um, bit 6
+  20 um, floor 0.8 um), in the schematic and the drawing: -0.10 at
+  slow_cold and slow_hot.

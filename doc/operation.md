@@ -80,8 +80,11 @@ with full-swing gates, behind two predriver inverters a bit that feed both
 sides. The MSB's are 40 um NMOS (6.2 kohm um at Vgs 0.7 V to VREFN,
 slow_cold) and 70 um PMOS (7.6 kohm um at |Vgs| 0.725 V): about 155 and
 110 ohm on 3.2 pF. Bits 9 to 7 scale with their capacitance and settle over
-their two cycles; bits 6 to 0 are 2.5 times stronger, because bit 6's
-clearing step and bit 5's own step both fall into bit 5's single cycle.
+their two cycles; bits 6 to 0 are 2.5 times stronger (their NMOS 4 times),
+because bit 6's clearing step and bit 5's own step both fall into bit 5's
+single cycle. Their NMOS, pulling the P side's plates to VREFN with about
+0.2 V of overdrive at the slow corners, slews: the drawn plates' ~3 fF a
+unit to VSS made bit 5's step late by 0.4 LSB until they were widened.
 The PMOS drivers sit in n-wells of their own tied to VREFP, their source:
 with the well at VDD their threshold rose with VDD, and at ss, -20 C,
 1.32 V bit 5's step was 0.33 LSB short 2.8 ns later. Their drains rise at
@@ -116,12 +119,15 @@ bit's Metal3 line under the column (one line a column, or seven in the
 middle columns); the lines gather on Metal3 tracks below the array, where
 the drivers' outputs meet them. What the top plate couples to a bit's line
 is what the SAR sees as that bit's weight, so every unit is drawn alike: a
-Metal5 VSS grid line between every two plates, a Metal4 VSS plane over the
-lines with a hole only at each unit's own via, and the ring's units with
-both plates on the top plate's net (shorted dummies), so that the outer
-units see what the inner ones see. Every unit then couples the same 384 aF
-to its own plate (Magic), a stub in proportion to each bit's weight, and
-the carry sums delta_n - sum(delta_k, k < n) stay small (cdac_wiring).
+Metal5 VSS line between every two columns and a frame inside the ring, a
+Metal4 VSS plane over the lines with a hole only at each unit's own via,
+and the ring's units with both plates on the top plate's net (shorted
+dummies), so that the outer units see what the inner ones see. Every unit
+then couples the same 422 aF to its own plate (Magic; 408 aF in the first
+and last rows of every column alike), a stub in proportion to each bit's
+weight, and the carry sums delta_n - sum(delta_k, k < n) stay small
+(cdac_wiring). In the middle columns a free track separates bit 5's line
+from bit 4's.
 There is no TopVia2 in the array, and the top plates' via stacks between
 the arrays are over 8 um from any line: Magic couples a TopVia2 to lines
 under it through any shield.
