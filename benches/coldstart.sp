@@ -11,7 +11,7 @@ VCLK clk 0 pulse(0 {vdd} {tedge-2*tclk} 30p 30p 3.095n {tclk} 4)
 VCLKC clkc 0 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk})
 VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 VHIT hit 0 pulse(0 {vdd} {tedge-1n} 30p 30p 5n 1 1)
-.ic v(xtdc.xcdac.xbst.ctop)=0 v(xtdc.xcdac.xbst.cbot)=0 v(xtdc.topp)=0.85 v(xtdc.topn)=0.25
+.ic v(xtdc.xcdac.xbst_ctop)=0 v(xtdc.xcdac.xbst_cbot)=0 v(xtdc.topp)=0.85 v(xtdc.topn)=0.25
 .control
 set num_threads=1
 option method=trap
