@@ -73,8 +73,8 @@ RDN inn vcm 10meg
 VDDC vddc 0 {vdd}
 * PRE_ON high: the preamplifier biased throughout, as in a conversion
 XD vddc 0 inp inn latch vdd vbnc q petac_comp
-* Q drives a logic input (adc_bridge) and its wiring
-CQ q 0 5f
+* Q carries the routed CMP pin with its wire
+CQ q 0 21f
 
 * the SR latch starts holding Q = 0, so the first decision must flip it
 .ic v(xd.qi)=0

@@ -471,3 +471,63 @@ said otherwise.
   fast_hot (agreement), the plates still moving at the read-out. Not kept.
 - Left: the charge deck needs a read-out after PRE_ON has settled, which its
   80 ns event spacing does not leave at 20 ns; the row is met as it stands.
+
+## Comparator: the first decision after a long wait came late at slow_hot
+- Seen: at PCODE 63 after a long wait, inputs just under 512 converted to
+  512 after an odd code and inputs of 512 and more to 511 after an even one
+  (idle512 at slow_hot: 512 for 510.9 LSB, 511 for 512.5 LSB). The first
+  LATCH after PRE_ON rose took 1.71 ns (+0.5 LSB, Q held 0) and 1.86 ns
+  (-0.5 LSB, Q held 1) to turn Q at slow_hot, 1.50 and 1.65 ns at slow_cold
+  (comp_settle, Q loaded by the routed CMP pin's 21 fF), against 1.18 ns
+  settled. The logic takes CMP on the falling CLKC edge, 1.345 ns after
+  LATCH at the earliest, so it took the held Q, the previous code's bit 0.
+  The old comp_settle ran at slow_cold only and read Q 2.5 ns after LATCH.
+- Cause: the tail switch takes the tail mirror from triode to saturation,
+  and its channel gives up charge to VBNC, a 3 uA diode: VBNC rose 50-74 mV
+  over the four corners and was still 20-34 mV high at the first LATCH,
+  9.8 ns later; the tail ran 40-50% high (289 against 200 uA at slow_hot)
+  and the preamplifier's outputs sat at 0.40-0.48 V at the slow corners.
+- The wait: comp_settle's set-up by hand at slow_hot (Q held 0, +0.5 LSB,
+  the plates reset to VCM by the DAC's own switch during the wait, as the
+  converter does) gave 1.670 ns after 100 ns with PRE_ON low, 1.690 after
+  200 and 400 ns, 1.695 after 1.6 us, and 1.699 from the operating point
+  with PRE_ON low; the fixed comparator 1.045/1.194 ns after 60 ns, 200 ns
+  and 1.6 us alike, 1.051/1.200 from the operating point. So the off state
+  is at its worst after ~200 ns, and comp_settle starts from the operating
+  point. Without the reset, the turn-off's kick left the plates 8 mV high
+  in common mode after 1.6 us, and the old comparator read 1.765 ns.
+- Tried (the same hand set-up at slow_hot, the old comparator, 21 fF):
+  an ideal capacitor on VBNC: 1.2 pF 1.198/1.347 ns, 2.4 pF 1.129/1.277,
+  4.8 pF 1.092/1.240, 9.6 pF 1.072/1.221 (VBNC 16.7, 10.9, 6.4 and 3.5 mV
+  high at LATCH): even 9.6 pF of gate, ~1000 um2, leaves 3.5 mV. The
+  output inverter at 2u/4u, and the NOR latch's devices doubled, to speed
+  the slower fall: 1.223 and 1.200 ns against 1.197, not kept.
+- Fix: a canceller, an NMOS with its gate on VBNC whose source and drain an
+  inverter from the switch's gate takes from VDD to VSS as the switch turns
+  on, so its channel forms as the mirror's shrinks at the same gate
+  voltage. At L = 2 um, 8, 10 and 12 um wide left +5.8, -1.1 and -7.9 mV at
+  LATCH at slow_hot; 10 um left -3.7 (slow_cold) to +2.3 mV (fast_hot).
+  With ~1 pF of gate on VBNC as well (50u/2u) and the canceller at 10.4 um
+  for the 204 uA tail: VBNC -2.1 to +1.6 mV at LATCH, first decision
+  1.05/1.20 ns at slow_hot, 1.03/1.18 at slow_cold, 0.61/0.70 at tt and
+  0.47/0.54 at fast_hot (comp_settle), within 25 ps of the settled ones
+  (comp_block at 21 fF); idle512 at slow_hot gives 510, 511 and 512.
+  comp_turn_on now runs at slow_hot and slow_cold at the logic's sampling
+  instant, from the off operating point, in both held states.
+
+## Comparator bandwidth under its limit with fast devices and slow passives
+- Seen: comp_block at the crossing ff_wcs (ff, 1.32 V, 85 C, wcs
+  passives) gave a 434 MHz pole against 450.
+- Cause: the pole is the rppd loads against the gate capacitors. With the
+  same devices, supply and temperature, wcs passives put it 27% below bcs
+  (434 against 595 MHz at fast_hot), and ff's gate capacitors are the
+  largest.
+- Tried (hand .ac runs at ff_wcs, and comp_noise at fast_hot, where the
+  noise row binds): gate capacitors at 3.1 um: 460 MHz, 0.2462 LSB; 70
+  tail units (210 uA) with 32.3 um loads: 478 MHz, 0.2463 LSB; 68 units
+  (204 uA) with 33.3 um loads and 3.3 um capacitors: 468 MHz, 0.2457 LSB.
+- Fix: the last: comp_block 508-651 MHz at the four corners and 468 MHz at
+  ff_wcs; comp_noise 0.190 tt, 0.157 slow_cold, 0.230 slow_hot, 0.246
+  fast_hot; comp_offset 2.64 LSB (3 sigma, 30 samples at tt). The load
+  current is 5% up with 4% less resistance, so the outputs' level and the
+  gain (7.2-10.5) hardly move.

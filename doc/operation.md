@@ -85,26 +85,58 @@ for two cycles after a long EN low before the first reset.
 ## Comparator (petac_comp)
 
 A cascoded NMOS-input preamplifier with resistor loads drives a StrongARM
-latch and a NOR set-reset latch. Q is 1 when INP is above INN at the rising
-edge of LATCH; while LATCH is low the StrongARM resets and the SR latch holds
-Q. The input pair is long-channel so that its Vgs stays low at VCM and its
-tail keeps headroom at the slow, cold corner. The preamplifier also keeps
-the latch's kickback off the top plates. Its input capacitance adds to the
-top plates, so the LSB at the comparator is 2 Vr Cu / Ct with Ct the whole
-top-plate capacitance (about 0.58 mV at typical), not the DAC's alone.
+latch, and the latch a NOR set-reset latch. Q is 1 when INP is above INN at
+the rising edge of LATCH. While LATCH is high the StrongARM evaluates; while
+it is low its four nodes are reset high and the SR latch holds Q, so Q
+keeps the last decision until the next LATCH, however long that takes.
+Buffers between the StrongARM and the SR latch give its two outputs equal
+loads whatever Q holds (a NAND latch on them directly gave the latch a
+memory of several mV). The preamplifier also keeps the latch's kickback off
+the top plates. Its input capacitance adds to the plates, so the LSB at the
+comparator is 2 Vr Cu / Ct with Ct the whole top-plate capacitance (about
+0.57 mV at typical), not the DAC's alone.
 
-The preamplifier draws its tail current (195 uA) only while the logic's
+Bias. VBNC is the gate of the bias bank's 3 uA NMOS diode (1.2u/1u, 2.5
+uA/um at every corner). The tail, the keep-alive and the cascode bias
+mirror it at the same L = 1 um, their ratios by width. The tail is 68
+units, 204 uA. The input pair is long-channel (L = 1 um), so its Vgs stays
+low at VCM and the tail keeps headroom at the slow, cold corner (0.20 V on
+the tail node there, comp_block). The cascodes' gate, vcas, sits a
+replica's Vgs plus 0.14 V above the tail node (1.5 uA through 100 kohm),
+so the pair keeps 0.16-0.21 V of Vds at the four corners.
+
+PRE_ON. The preamplifier draws its tail current only while the logic's
 PRE_ON is high: from the start of a conversion, a cycle and a half before
-its first LATCH, to the end of its last decision, 87.5 ns of every 200 ns at
-5 MS/s. A switch in the tail's drain turns it; a 3 uA keep-alive holds the
-tail node and the cascode bias near their working levels in between, so the
-first decision after the turn-on is right at 0.5 LSB at the slow, cold
-corner (comp_settle). The turn-on moves the floating top plates by about 6 mV
-in common mode and under 0.07 LSB differentially. Its bandwidth (at least
-450 MHz) is set by a gate capacitor on each output rather than a MIM
-capacitor: gate oxide grows at the fast corner where the load resistors and
-MIM capacitors shrink, so the pole spreads less over the corners (473 to 595
-MHz) and the noise at the fast, hot corner is lower for the same current.
+its first LATCH, to the end of its last decision, 87.5 ns of every 200 ns
+at 5 MS/s. More tail current so buys noise at less than half its static
+power. A switch in the tail's drain turns it, so the mirror's gate and
+source stay put; a 3 uA keep-alive holds the tail node and vcas near their
+working levels in between. The turn-on moves the floating top plates by
+6-11 mV in common mode and under 0.06 LSB differentially (comp_settle).
+
+The turn-on's charge. The switch takes the tail mirror from triode (drain
+at VSS) to saturation, and the mirror's channel gives up charge to VBNC,
+whose only restoring force is the 3 uA diode. Uncancelled, VBNC rose 50-74
+mV and was still 20-34 mV high at the first LATCH, 9.8 ns later; the tail
+ran 40-50% high and sank the preamplifier's outputs to 0.40-0.48 V, so the
+first decision took 1.5-1.9 ns at 0.5 LSB at the slow corners, after the
+logic had taken CMP (doc/failures.md). A canceller undoes it: an NMOS with
+its gate on VBNC and its source and drain driven, by an inverter from the
+switch's gate, from VDD to VSS as the switch turns on. Its channel forms as
+the mirror's shrinks, at the same gate voltage, so the two charges track
+over the corners; about 1 pF of gate on VBNC holds what is left. VBNC is
+within -2.1 to +1.6 mV of its level at the first LATCH at the four corners,
+and the first decision after a long wait is as fast as a settled one to
+within 25 ps (comp_settle and comp_block at 21 fF on Q: 1.20 against 1.18
+ns at slow_hot). The same happens in reverse at the turn-off.
+
+Bandwidth. A gate capacitor on each output, rather than a MIM capacitor,
+sets the preamplifier's pole and so its integrated noise: gate oxide grows
+at the fast corner where the load resistors and MIM capacitors shrink, so
+the pole spreads less (508-651 MHz over the four corners, 468 MHz at the
+fast-devices, slow-passives crossing; at least 450 MHz is asked), and the
+noise at the fast, hot corner is lower for the same current. The gain runs
+from 7.2 (fast_hot) to 10.5 (slow_cold).
 
 ## Bias bank (petac_bias)
 
