@@ -531,3 +531,27 @@ said otherwise.
   fast_hot; comp_offset 2.64 LSB (3 sigma, 30 samples at tt). The load
   current is 5% up with 4% less resistance, so the outputs' level and the
   gain (7.2-10.5) hardly move.
+
+## Armed drift read at the first LATCH: 0.79 LSB with the VBNC canceller
+- Seen: drift at fast_hot read 0.785 LSB against 0.25 with the canceller
+  (0.212 with the comparator before it, same bench and corner); codes 125
+  and 125 in both.
+- Cause: the bench reads the plates just before the first LATCH, where the
+  input is -387 LSB and the input device on the lower plate is off. While
+  armed its drain floats up (1.10 V after ~110 ns, 1.19 V after 1.55 us)
+  and pulls that plate through its gate-drain capacitance. The old
+  comparator's turn-on kick ran the tail 50% high and pulled the tail node
+  down to 0.26 V, which turned that device on and brought its drain back to
+  0.68 V within 5 ns after either wait; at the settled tail (tail node 0.36
+  V) it stays off and its drain is still at 0.81-0.87 V at the first LATCH,
+  different after the two waits. The same runs read B against A at the
+  later LATCH rises, where the input is smaller: +0.148 to +0.164 LSB from
+  the second to the tenth, with either comparator.
+- Tried: a 0.6u/4u sink from VBNC on each drain (hand run of the drift
+  deck at fast_hot): the drains sit at 0.94-0.99 V after either wait, the
+  armed displacement falls from 1.98 to 0.15 LSB, and the first LATCH reads
+  0.29 LSB: the plates' common mode is 1 mV higher after the long wait, and the
+  unbalanced pair turns part of it into a differential one. Not kept.
+- Left: the row reads a transient of the first, -387 LSB decision; from
+  the second LATCH on, where the conversion's fine decisions lie, the
+  drift is 0.15 LSB with either comparator.
