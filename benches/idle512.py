@@ -8,21 +8,28 @@ conversion's last decision, bit 0's test: after an odd code an input of
 to 511.
 
 Two runs of benches/idle512.sp at the corner:
-- calibration: hits 2.5 and 4.5 ns before their CLK edge, 187.5 ns apart;
-  their inputs in LSB (the code plus the final residue) give the line from
-  interval to input;
-- test: three conversions 1.6 us apart whose intervals that line puts at
-  inputs of 511.5, 510.5 and 512.5 LSB, in that order, so that 510.5
-  follows an odd code and 512.5 an even one. The first follows the
-  operating point, where CMP may hold either level.
+- calibration: hits 2.5, 3.5 and 4.5 ns before their CLK edge, 1.6 us
+  apart as in the test, so that each follows the same long wait; their
+  inputs in LSB (the code plus the final residue) give the parabola from
+  input to interval (a line through two of them missed 512 by about 1 LSB
+  at slow_hot, since the transfer bows, and calibration conversions 187.5
+  ns apart put the test's inputs 0.5 LSB low);
+- test: four conversions 1.6 us apart whose intervals that parabola puts at
+  inputs of 451.5, 511.5, 452.5 and 512.7 LSB: 511.5 follows an odd code
+  (CMP held at 1) and 512.7 an even one (held at 0). The parabola is good
+  to ~0.1 LSB at the setting inputs, far from 512, but puts inputs just
+  under 512 about 0.5 LSB low (bit 9's weight error at 512), so the tests
+  keep that margin within their straddle.
 
 Figures:
 - straddle_tests: the fewer of the two kinds of test that the run reached:
   an input of 505-512 with CMP held at 1, or one of 512-519 held at 0. Each
   needs the first decision to flip CMP. 0 when the intervals missed the
   straddle (the line, or the codes, moved), which fails the row;
-- wrong_steps: steps between the codes, taken in the order of the inputs
-  (one LSB apart), that are not 1: 0 when no code is missing or doubled;
+- wrong_codes: conversions whose final residue, the input less the code,
+  lies outside -0.25 to 1.25 LSB (in 0 to 1 when every decision was right;
+  a wrong first decision leaves about -1.5 or +1.5): 0 when 512 is neither
+  missing nor taken by a lower input;
 - the codes, the inputs, the held CMP and the first decision's time of each
   conversion, for reading.
 """
@@ -30,15 +37,19 @@ Figures:
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import blocks  # noqa: E402
 from measure import MeasureError, read_figures  # noqa: E402
 
 DECK = "benches/idle512.sp"
-CALIBRATION = [2.5e-9, 4.5e-9]
-TARGETS = [511.5, 510.5, 512.5]
-GAP = {"calibration": 187.5e-9, "test": 1600e-9}
+CALIBRATION = [2.5e-9, 3.5e-9, 4.5e-9]
+TARGETS = [451.5, 511.5, 452.5, 512.7]
+GAP = {"calibration": 1600e-9, "test": 1600e-9}
+# a right code's final residue, with the comparator's noise and offset
+RESIDUE = (-0.25, 1.25)
 # the straddle: inputs within 7 LSB of 512, the span of the wrong codes that
 # a late first decision gave (doc/failures.md)
 LOW, MID, HIGH = 505.0, 512.0, 519.0
@@ -47,7 +58,7 @@ LOW, MID, HIGH = 505.0, 512.0, 519.0
 def run(name, intervals, env):
     folder = Path(env["SIGNOFF_DIR"], name)
     blocks.logic_wrapper(folder)
-    slots = list(intervals) + [intervals[-1]] * (3 - len(intervals))
+    slots = list(intervals) + [intervals[-1]] * (4 - len(intervals))
     params = {f"d{k}": f"{d:.6e}" for k, d in enumerate(slots)}
     params["nconv"] = len(intervals)
     params["tgap"] = f"{GAP[name]:.6e}"
@@ -64,11 +75,12 @@ def run(name, intervals, env):
 def main():
     env = blocks.environment()
     cal = run("calibration", CALIBRATION, env)
-    xa, xb = cal["input_lsb_0"], cal["input_lsb_1"]
-    if not xb - xa > 50:
-        raise MeasureError(f"calibration inputs {xa:.2f} and {xb:.2f} LSB: no slope")
-    slope = (CALIBRATION[1] - CALIBRATION[0]) / (xb - xa)
-    intervals = [CALIBRATION[0] + (x - xa) * slope for x in TARGETS]
+    xs = [cal[f"input_lsb_{k}"] for k in range(len(CALIBRATION))]
+    if not all(b - a > 25 for a, b in zip(xs, xs[1:])):
+        raise MeasureError("calibration inputs " + ", ".join(f"{x:.2f}" for x in xs) + " LSB: no slope")
+    fit = np.polyfit(xs, CALIBRATION, 2)
+    intervals = [float(np.polyval(fit, x)) for x in TARGETS]
+    slope = float(np.polyval(np.polyder(fit), 512.0))
     print(f"calibration_lsb_ps = {slope * 1e12:.4f}")
     for x, d in zip(TARGETS, intervals):
         print(f"interval for {x} LSB: {d * 1e9:.4f} ns")
@@ -91,11 +103,11 @@ def main():
         print(f"conversion {k}: {intervals[k] * 1e9:.4f} ns, input {inputs[k]:.3f} LSB, "
               f"code {codes[k]}, CMP held at {held[k]}{kind}{flip}")
     order = sorted(range(len(TARGETS)), key=lambda k: inputs[k])
-    steps = [codes[b] - codes[a] for a, b in zip(order, order[1:])]
     print("codes in the order of the inputs: " + " ".join(str(codes[k]) for k in order))
+    wrong = [k for k in range(len(TARGETS)) if not RESIDUE[0] <= inputs[k] - codes[k] <= RESIDUE[1]]
     print(f"lsb_mv = {test['lsb_mv']:g}")
     print(f"straddle_tests = {min(swallow, missing)}")
-    print(f"wrong_steps = {sum(1 for step in steps if step != 1)}")
+    print(f"wrong_codes = {len(wrong)}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,7 @@
 * idle512: PCODE 63 conversions about code 512, each after a long wait armed
 * Run by benches/idle512.py, which includes benches/tdc_pcode63.inc and
-* sets the intervals d0-d2 (HIT before its CLK edge), nconv, the
-* conversions to run (2 for its calibration, 3 for the test), and tgap.
+* sets the intervals d0-d3 (HIT before its CLK edge), nconv, the
+* conversions to run (4, or fewer), and tgap.
 * Stop edges tgap apart on the CLK grid (the test's 1.6 us leaves ~1.45 us
 * armed before each hit, PRE_ON low for ~1.5 us); CLKC runs from the start to
 * READY after the first conversion and then only from two cycles before each
@@ -20,20 +20,23 @@
 * lsb_mv: the LSB at the plates from the first preset (B 32 -> 512, 480 LSB).
 .include benches/tdc_fixture.inc
 .param tclk=6.25n e0=114.5n
-.param e1={e0+tgap} e2={e0+2*tgap}
+.param e1={e0+tgap} e2={e0+2*tgap} e3={e0+3*tgap}
 .csparam nconv={nconv}
 .csparam tgap={tgap}
 VCLK0 clk ck1 pulse(0 {vdd} {e0} 30p 30p 3.095n {tclk} 2)
 VCLK1 ck1 ck2 pulse(0 {vdd} {e1} 30p 30p 3.095n {tclk} 2)
-VCLK2 ck2 0 pulse(0 {vdd} {e2} 30p 30p 3.095n {tclk} 2)
+VCLK2 ck2 ck3 pulse(0 {vdd} {e2} 30p 30p 3.095n {tclk} 2)
+VCLK3 ck3 0 pulse(0 {vdd} {e3} 30p 30p 3.095n {tclk} 2)
 VHIT0 hit ht1 pulse(0 {vdd} {e0-d0} 30p 30p 5n 1 1)
 VHIT1 ht1 ht2 pulse(0 {vdd} {e1-d1} 30p 30p 5n 1 1)
-VHIT2 ht2 0 pulse(0 {vdd} {e2-d2} 30p 30p 5n 1 1)
+VHIT2 ht2 ht3 pulse(0 {vdd} {e2-d2} 30p 30p 5n 1 1)
+VHIT3 ht3 0 pulse(0 {vdd} {e3-d3} 30p 30p 5n 1 1)
 * CLKC 3.7 ns after the CLK grid; 28 cycles cover DONE to READY at every
 * corner, and end before the next window at tgap = 187.5 ns
 VCLKC0 clkc kc1 pulse(0 {vdd} 5.7n 30p 30p 3.095n {tclk} 44)
 VCLKC1 kc1 kc2 pulse(0 {vdd} {e1-8.8n} 30p 30p 3.095n {tclk} 28)
-VCLKC2 kc2 0 pulse(0 {vdd} {e2-8.8n} 30p 30p 3.095n {tclk} 28)
+VCLKC2 kc2 kc3 pulse(0 {vdd} {e2-8.8n} 30p 30p 3.095n {tclk} 28)
+VCLKC3 kc3 0 pulse(0 {vdd} {e3-8.8n} 30p 30p 3.095n {tclk} 28)
 VEN en 0 pwl(0 0 5n 0 5.03n {vdd})
 
 * DAC word as a number (behavioural read-out of the B lines, not part of the chip)
