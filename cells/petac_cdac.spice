@@ -46,12 +46,14 @@ XMN4 K RSTB VSS VSS sg13_lv_nmos w=2u l=0.13u          ; pulls G to 0 while off
 * MSB drivers: ~155 and ~110 ohm on 3.2 pF at slow_cold (a scratch
 * operating-point run); bits 9-7 scale by 2^(k-9), bits 6-0 at 2.5x that
 * (PMOS) and 4x (NMOS: the drawn plates' ~3 fF a unit to VSS slowed bit 5's
-* fall to VREFN past its row at slow_cold), floor 0.8/0.9 um
+* fall to VREFN past its row at slow_cold), floor 0.8/0.9 um. Bit 5 as
+* bit 6, and both with 4x predrivers: bit 5 steps 3.1 ns before its latch
+* and its charge is the references' worst there (refsettle, slow_hot)
 XB9 VDD VSS B9 TOPP TOPN VREFP VREFN petac_cdac_bit k=9 wn=40u wp=70u ngn=8 ngp=14 pwn=4u pwp=8u pgn=1 pgp=2
 XB8 VDD VSS B8 TOPP TOPN VREFP VREFN petac_cdac_bit k=8 wn=20u wp=35u ngn=4 ngp=7 pwn=2u pwp=4u
 XB7 VDD VSS B7 TOPP TOPN VREFP VREFN petac_cdac_bit k=7 wn=10u wp=17.5u ngn=2 ngp=4 pwn=1u pwp=2u
-XB6 VDD VSS B6 TOPP TOPN VREFP VREFN petac_cdac_bit k=6 wn=20u wp=22u ngn=4 ngp=5 pwn=1.2u pwp=2.4u
-XB5 VDD VSS B5 TOPP TOPN VREFP VREFN petac_cdac_bit k=5 wn=10u wp=11u ngn=2 ngp=3 pwn=0.6u pwp=1.2u
+XB6 VDD VSS B6 TOPP TOPN VREFP VREFN petac_cdac_bit k=6 wn=20u wp=22u ngn=4 ngp=5 pwn=2.4u pwp=4.8u
+XB5 VDD VSS B5 TOPP TOPN VREFP VREFN petac_cdac_bit k=5 wn=20u wp=22u ngn=4 ngp=5 pwn=2.4u pwp=4.8u
 XB4 VDD VSS B4 TOPP TOPN VREFP VREFN petac_cdac_bit k=4 wn=5u wp=5.5u ngn=1 ngp=2
 XB3 VDD VSS B3 TOPP TOPN VREFP VREFN petac_cdac_bit k=3 wn=2.5u wp=2.75u
 XB2 VDD VSS B2 TOPP TOPN VREFP VREFN petac_cdac_bit k=2 wn=1.3u wp=1.4u

@@ -23,18 +23,24 @@ V3, M4, V4, M5 = (49, 0), (50, 0), (66, 0), (67, 0)
 TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 
 # ---- the array ----
-PITCH = 4.0          # unit pitch: M5 plate 3.2 + VSS grid line 0.32 + 2 x 0.24
+PITCH = 4.0          # unit pitch: M5 plate 3.2 + VSS line 0.2 + 2 x 0.3
 NCELL = 34           # 32 x 32 units and a ring of dummies
 SIDE = NCELL * PITCH
-# Column pairs by distance from the centre (0 = the two middle columns) and,
-# in the two middle columns, row pairs likewise: each bit's units sit in
-# pairs mirrored about the array's centre lines, the big bits interleaved.
-# The two outer column pairs are both bit 9: the units beside the ring
-# couple to the top plate a little differently (extraction), and there it
-# all falls on one bit whichever it is, as along the rows it falls on all.
+# Column pairs by distance from the centre (0 = the two middle columns):
+# each bit's columns sit in pairs mirrored about the array's centre line,
+# the big bits interleaved. The two outer column pairs are both bit 9: the
+# units beside the ring couple to the top plate a little differently
+# (extraction), and there it all falls on one bit whichever it is, as along
+# the rows it falls on all.
 COLUMN_BITS = ["mixed", 9, 8, 9, 7, 9, 8, 9, 6, 8, 9, 7, 9, 8, 9, 9]
-MIXED_BITS = ["small", 5, 4, 5, 3, 5, 4, 5, 2, 5, 4, 5, 3, 5, 4, 5]
 DUMMY = "D"          # the schematic's one dummy unit (XCDP, XCDN)
+# The two middle columns: column 16 is bit 5's alone, so that its line is
+# one column long and has no other bit's line beside it; column 17 holds
+# bits 2-0 and the dummy in rows 1-8, next to the drivers, so their lines
+# are short, and bits 4 and 3 in rows 9-32, in row pairs mirrored about
+# that span's centre (row 20.5), by distance from it.
+SMALL_BITS = {1: 0, 2: DUMMY, 3: 1, 4: 1, 5: 2, 6: 2, 7: 2, 8: 2}   # column 17, by row
+MID_BITS = [4, 3, 4, 4, 3, 4, 4, 3, 4, 4, 3, 4]
 
 
 def unit_bit(i, j):
@@ -42,11 +48,11 @@ def unit_bit(i, j):
     d = abs(2 * i - 33) // 2
     if COLUMN_BITS[d] != "mixed":
         return COLUMN_BITS[d]
-    e = abs(2 * j - 33) // 2
-    if MIXED_BITS[e] != "small":
-        return MIXED_BITS[e]
-    # the centre four: bit 1 on one diagonal, bit 0 and the dummy on the other
-    return {(16, 16): 1, (17, 17): 1, (16, 17): 0, (17, 16): DUMMY}[(i, j)]
+    if i == 16:
+        return 5
+    if j in SMALL_BITS:
+        return SMALL_BITS[j]
+    return MID_BITS[abs(2 * j - 33 - len(SMALL_BITS)) // 2]
 
 
 def label(cell, net, x, y, layer=M3, w=0.3):
@@ -58,15 +64,20 @@ def centre(i):
     return (i + 0.5) * PITCH
 
 
-# bottom-plate lines (Metal3) under the plates: one a column at its centre,
-# or in the middle columns one a net on seven tracks 0.5 apart
-LINE_W, MIXED_W, MIXED_STEP = 0.4, 0.2, 0.5
-VSS_REACH = 10.0     # the bottom ring's Metal4 into the gap, for VSS ties
-MIXED_ORDER = [5, 4, 3, 2, 1, 0, DUMMY]
+# bottom-plate lines (Metal1) under the plates: one a column at its
+# centre; in column 17 six, 0.6 um apart. No two bits that switch together
+# in the SAR (k cleared as k-1 is set) run side by side: their lines move
+# in opposite directions, and the coupling between them counts twice in the
+# references.
+LINE_W, MIXED_W = 0.4, 0.22
+UNIT_PAD = 0.2       # half width of each unit's Metal2-4 pads, every unit alike
+VSS_REACH = 10.0     # the bottom ring's Metal3 into the gap, for VSS ties
+MIXED_X = {4: -1.5, 0: -0.9, 2: -0.3, DUMMY: 0.3, 1: 0.9, 3: 1.5}   # column 17
 
-# tracks below the array (Metal3), top to bottom: the bits' lines gather here
-BOT_NETS = ["VREFN"] + ["B%d" % k for k in range(10)] + ["VREFP"]
-BOT_Y0, BOT_STEP = -1.35, 0.7
+# tracks below the array (Metal3), top to bottom: the bits' lines gather
+# here, in an order with no bit beside the next lower one
+BOT_NETS = ["VREFN", "B0", "B2", "B4", "B6", "B8", "B1", "B3", "B5", "B7", "B9", "VREFP"]
+BOT_Y0, BOT_STEP = -1.35, 1.0
 
 
 def bot_y(net):
@@ -88,11 +99,11 @@ def column_lines():
             (bit, js), = rows.items()
             lines[i] = [(bit, 0.0, js, LINE_W)]
         else:
-            used = [b for b in MIXED_ORDER + [6, 7, 8, 9] if b in rows]
-            if len(used) < 7:
-                used.insert(1, None)      # a free track beside the first, bit 5's
-            lines[i] = [(b, (n - 3) * MIXED_STEP, rows[b], MIXED_W) for n, b in enumerate(used)
-                        if b is not None]
+            # column 17; any other of several bits (none as drawn) has them
+            # 0.6 um apart, the largest at its centre
+            order = sorted(rows, key=lambda b: -len(rows[b]))
+            xs = MIXED_X if i == 17 else {b: 0.6 * n for n, b in enumerate(order)}
+            lines[i] = [(b, xs[b], rows[b], MIXED_W) for b in order]
     return lines
 
 
@@ -151,10 +162,9 @@ def draw_array(lib):
     for k in (1, NCELL - 1):
         rect(half, M5, PITCH - g, k * PITCH - g, SIDE - PITCH + g, k * PITCH + g)
 
-    # bottom plates: Via4 and Via3 from each plate to its bit's Metal3 line,
-    # the line down under the bottom ring, up to Metal4 below the array,
-    # down to its track and a Via3 onto it
-    holes = {}
+    # bottom plates: a via stack from each plate down to its bit's Metal1
+    # line, pads on Metal4-2, the line down under the bottom ring, up to
+    # Metal4 below the array, down to its track and a Via3 onto it
     ends = {}
     for i, lines in column_lines().items():
         for bit, dx, rows, w in lines:
@@ -163,13 +173,16 @@ def draw_array(lib):
             pad = max(w, 0.2) / 2
             for j in rows:
                 y = centre(j)
-                rect(half, V4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                rect(half, M4, x - pad, y - 0.36, x + pad, y + 0.36)    # M4.d: 0.144 um2
-                rect(half, V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-                holes[(i, j)] = (x - pad - 0.24, y - 0.6, x + pad + 0.24, y + 0.6)
-            top = max(centre(j) for j in rows) + 0.15      # V3.c1 endcap
-            rect(half, M3, x - w / 2, -0.6, x + w / 2, top)
-            rect(half, V3, x - 0.095, -0.5, x + 0.095, -0.31)
+                for cut in (V1, V2, V3, V4):
+                    rect(half, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                for metal in (M2, M3, M4):
+                    rect(half, metal, x - UNIT_PAD, y - 0.36, x + UNIT_PAD, y + 0.36)
+            top = max(centre(j) for j in rows) + 0.15      # V1.c1 endcap
+            rect(half, M1, x - w / 2, -0.75, x + w / 2, top)
+            for cut in (V1, V2, V3):
+                rect(half, cut, x - 0.095, -0.695, x + 0.095, -0.505)
+            for metal in (M2, M3):
+                rect(half, metal, x - pad, -0.96, x + pad, -0.24)
             if net == DUMMY:
                 # its line is taken on to VREFN or VREFP by the side
                 rect(half, M4, x - w / 2, -1.05, x + w / 2, -0.25)
@@ -180,29 +193,27 @@ def draw_array(lib):
             rect(half, V3, x - 0.095, yb - 0.095, x + 0.095, yb + 0.095)
             ends.setdefault(net, []).append(x)
 
-    # Metal4 VSS over the lines, but for a hole at each unit's own via:
-    # Magic counts no shield in a MIM's Metal5, so a line under other units
-    # would couple to their top plates. Under the ring too: without it the
-    # outer columns' lines couple to the ring's band through the gap
-    # (+0.8 fF each). It reaches out beside the bottom ring for its VSS
-    # ties, and meets the VSS frame through Via4s.
+    # Metal3 VSS under the ring: with Metal3 lines, the outer columns'
+    # lines coupled to the ring's band through the gap (+0.8 fF each). It
+    # reaches out beside the bottom ring for its VSS ties, and meets the VSS
+    # frame through Via3 and Via4. No shield over the active units: the
+    # Metal1 lines lie 3.6 um under the plates, and each unit couples the same
+    # 0.44 fF to its top plate without one (Magic), where a Metal3 plane
+    # added 0.8 fF a unit to VSS.
     for i in range(NCELL):
         for j in range(NCELL):
-            x0, y0 = i * PITCH, j * PITCH
-            x1, y1 = x0 + PITCH, y0 + PITCH
-            if (i, j) not in holes:
-                rect(half, M4, x0, y0, x1, y1)
+            if 0 < i < NCELL - 1 and 0 < j < NCELL - 1:
                 continue
-            a0, b0, a1, b1 = holes[(i, j)]
-            rect(half, M4, x0, y0, a0, y1)
-            rect(half, M4, a1, y0, x1, y1)
-            rect(half, M4, a0, y0, a1, b0)
-            rect(half, M4, a0, b1, a1, y1)
-    rect(half, M4, SIDE, 0, SIDE + VSS_REACH, PITCH)
+            rect(half, M3, i * PITCH, j * PITCH, (i + 1) * PITCH, (j + 1) * PITCH)
+    rect(half, M3, SIDE, 0, SIDE + VSS_REACH, PITCH)
     for i in range(1, NCELL):
         for j in range(1, NCELL, 2):
             if (i in (1, NCELL - 1)) != (j in (1, NCELL - 1)):    # on the frame, not its corners (M5.c1)
-                rect(half, V4, i * PITCH - 0.095, j * PITCH - 0.095, i * PITCH + 0.095, j * PITCH + 0.095)
+                x, y = i * PITCH, j * PITCH
+                rect(half, V4, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                rect(half, M4, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+                rect(half, V3, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+                rect(half, M3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     return half, ends
 
 
@@ -239,11 +250,11 @@ def mos(kind, w, ng, length=0.13):
 
 # bit: bottom-plate driver NMOS and PMOS (w, fingers), predriver NMOS and PMOS
 DRIVER = {9: ((40, 8), (70, 14)), 8: ((20, 4), (35, 7)), 7: ((10, 2), (17.5, 4)),
-          6: ((20, 4), (22, 5)), 5: ((10, 2), (11, 3)), 4: ((5, 1), (5.5, 2)),
+          6: ((20, 4), (22, 5)), 5: ((20, 4), (22, 5)), 4: ((5, 1), (5.5, 2)),
           3: ((2.5, 1), (2.75, 1)), 2: ((1.3, 1), (1.4, 1)), 1: ((0.8, 1), (0.9, 1)),
           0: ((0.8, 1), (0.9, 1))}
-PRE = {9: ((4, 1), (8, 2)), 8: ((2, 1), (4, 1)), 7: ((1, 1), (2, 1)), 6: ((1.2, 1), (2.4, 1)),
-       5: ((0.6, 1), (1.2, 1))}
+PRE = {9: ((4, 1), (8, 2)), 8: ((2, 1), (4, 1)), 7: ((1, 1), (2, 1)), 6: ((2.4, 1), (4.8, 1)),
+       5: ((2.4, 1), (4.8, 1))}
 PRE_SMALL = ((0.5, 1), (1, 1))
 
 
@@ -467,9 +478,12 @@ def draw_reset(top, lib, xc, y0, shift=0.0):
     """
     S, G, D = "s", "g", "d"
     rows = [("A", RESET_ROW, False), ("B", BOOST_N, False), ("C", BOOST_P, True)]
-    # nets of the row below first, shared next, the row above's last
-    ch_nets = {"A0": ["VSS", "TOPP", "VCM", "TOPN"],
-               "AB": ["TOPP", "RSTD", "TOPN", "G", "VCM", "VSS", "CBOT", "K"],
+    # nets of the row below first, shared next, the row above's last. The
+    # top plates share one track, TOPP left and TOPN right, nearest row A,
+    # so that what moves at the release (RSTD, G) lies alike beside both.
+    TOPS = ("TOPP", "TOPN")
+    ch_nets = {"A0": ["VSS", "VCM", TOPS],
+               "AB": [TOPS, "RSTD", "G", "VCM", "VSS", "CBOT", "K"],
                "BC": ["CBOT", "VDD", "K", "RSTB", "G", "RST_TOP", "P", "RSTD", "CTOP"],
                "C1": ["VDD", "CTOP"]}
     below = {"A": "A0", "B": "AB", "C": "BC"}
@@ -489,12 +503,21 @@ def draw_reset(top, lib, xc, y0, shift=0.0):
         return x - 1.3
 
     router = Router(top)
+
+    def channel(name, y, nets):
+        y1 = router.channel(name, y, [n if isinstance(n, str) else n[0] for n in nets])
+        for n in nets:
+            if not isinstance(n, str):
+                for other in n[1:]:
+                    router.tracks[(name, other)] = router.tracks[(name, n[0])]
+        return y1
+
     placed, tops = {}, {}
     y = y0
     # ptaps under row A, dropped onto A0's VSS track
     y_ptap = y
     y += 0.78 + 0.5
-    y = router.channel("A0", y, ch_nets["A0"]) + 0.4
+    y = channel("A0", y, ch_nets["A0"]) + 0.4
     for key, devs, flip in rows:
         h = max(d[1] for _, d, _ in devs)
         w = widths(devs, "MP3" if key == "C" else None)
@@ -509,7 +532,7 @@ def draw_reset(top, lib, xc, y0, shift=0.0):
         if key == "C":
             y_ntap = y + 0.4
             y = y_ntap + 1.0 + 0.5
-        y = router.channel(above[key], y, ch_nets[above[key]]) + 0.4
+        y = channel(above[key], y, ch_nets[above[key]]) + 0.4
     y_top = y
 
     # pins to tracks, gates first
@@ -576,6 +599,14 @@ def draw_reset(top, lib, xc, y0, shift=0.0):
         y_nw0 = min(m.y - m.h for m in ms) - 1.5
         rect(top, NWELL, x0 - 1.0, y_nw0, x1 + 1.0, y_ntap + 1.3)
 
+    # RSTD and G, which step at the release, reach as far each way beside
+    # the top plates' track (their trunks lie on one side only)
+    for net in ("RSTD", "G"):
+        ext = router.extent[("AB", net)]
+        ext[0], ext[1] = min(ext[0], 2 * xc - ext[1]), max(ext[1], 2 * xc - ext[0])
+    for ch in ("A0", "AB"):
+        assert router.extent[(ch, "TOPP")][1] + 0.6 < router.extent[(ch, "TOPN")][0], ch
+
     bad = router.finish()
     if bad:
         raise Clash("M2 conflicts: %s" % bad[:10])
@@ -629,11 +660,11 @@ def main(lib=None, shift=0.0):
     m2(top, x, router.tracks[("BC", "CBOT")], ys)
     via_stack(top, x, ys, 2, 5)
     rect(top, M5, x - 0.35, ys - 0.35, xc - 7.0, ys + 0.35)
-    # VSS of the reset onto the bottom ring's Metal4
+    # VSS of the reset onto the bottom ring's Metal3
     x = tx["VSS"]
     assert SIDE + 0.3 < x < SIDE + VSS_REACH - 0.3, x
     m2(top, x, router.tracks[("A0", "VSS")], 2.0)
-    via_stack(top, x, 2.0, 2, 4)
+    via_stack(top, x, 2.0, 2, 3)
     # pins, and the boost's output G for the bench's probe
     for net, ch in (("VCM", "A0"), ("RST_TOP", "BC"), ("VSS", "A0"), ("G", "BC")):
         x0, x1 = router.extent[(ch, net)]
@@ -655,7 +686,7 @@ def main(lib=None, shift=0.0):
     m2(top, x, router.tracks[("C1", "VDD")], sum(rail_p) / 2)
     via1(top, x, sum(rail_p) / 2)
     label(top, "VDD", x, router.tracks[("C1", "VDD")])
-    # the strip's VSS onto each bottom ring's Metal4, beyond its ends, on a
+    # the strip's VSS onto each bottom ring's Metal3, beyond its ends, on a
     # grid line where no bottom-plate line passes
     xs0, xs1 = strip["x_vss"]
     for x_end, f in ((xs0 + 1.0, lambda v: v), (xs1 - 1.0, lambda v: xn - v)):
@@ -665,7 +696,7 @@ def main(lib=None, shift=0.0):
         x = f(xg)
         m2(top, x, strip["y_vss"], 2.0)
         via1(top, x, strip["y_vss"])
-        via_stack(top, x, 2.0, 2, 4)
+        via_stack(top, x, 2.0, 2, 3)
         rect(top, M1, min(x, x_end) - 0.2, strip["y_vss"] - 0.2, max(x, x_end) + 0.2, strip["y_vss"] + 0.2)
     return top, lib, gap
 

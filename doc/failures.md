@@ -596,3 +596,57 @@ said otherwise.
 - Fix: the NMOS drivers of bits 6-0 1.6 times wider (bit 5 10 um, bit 6
   20 um, floor 0.8 um), in the schematic and the drawing: -0.10 at
   slow_cold and slow_hot.
+
+## Drawn DAC: reference_settling over 0.1 LSB on the extraction
+- Seen: refsettle at slow_hot (signoff sim signoff/petac.toml refsettle):
+  0.105 LSB on the drawn DAC (0.052 on the schematic), at latch 8 (word
+  116, 93 uV between the references). A copy of refsettle's deck that
+  prints every latch read latch 5 (word 96, bit 5 set 3.1 ns before it) at
+  0.094.
+- Cause: the bottom-plate lines' capacitance. Each unit of bits 0-5 carried
+  28, 30, 21, 14, 7.8 and 4.9 fF of wiring, bits 6-9 3.6-3.8 (the extracted
+  wiring capacitors on each P-side net): the small bits sat at the array's
+  centre, their Metal3 lines ran 70-130 um down the two middle columns
+  0.3 um apart, bit k beside bit k-1, under a Metal4 VSS plane 0.5 um
+  below the plates. A line's capacitance to a net that does not move with
+  it is charge drawn from VREFP and put into VREFN at each step, twice over
+  beside another bit's line held at the other reference or beside bit
+  k-1's as k is cleared and k-1 set, and the stated network takes about
+  2 ns to return it. In the same deck with bit 5's wiring capacitors
+  removed latch 5 read 0.062, with every bottom-plate wiring capacitor
+  removed 0.059.
+- Tried, refsettle at slow_hot ("deck": the copy above on that netlist):
+  bits 2-0 and the dummy in the middle columns' bottom rows, the lines of
+  bits 5-3 1.5 um apart and no bit beside the next lower one on the tracks:
+  0.095 (signoff sim), latch 5 the worst, latch 8 0.029; then Metal1 lines
+  under a Metal3 VSS plane, 1.6 um below the plates: deck 0.090; then
+  column 16 for bit 5 alone, bits 4-0 and the dummy in column 17: deck
+  0.080. On the
+  first of these, bit 5's drivers twice as wide with its predrivers as they
+  were: deck 0.105 (slower into the larger gates, and more junction
+  charge); drivers and predrivers twice as wide 0.085, three times 0.085.
+  On the third, drivers twice and predrivers four times as wide: deck
+  0.067. No Metal5 VSS lines between the columns: cdac_wiring's carry_9
+  -1.0 fF (each unit beside the frame 16 aF less to its top plate than the
+  inner ones); dropped.
+- Fix: column 16 for bit 5, bit 5's drivers as bit 6's (20 and 22 um),
+  predrivers of bits 6 and 5 2.4 and 4.8 um, tracks 1.0 um apart, and no
+  plane over the active units (the Metal1 lines need none: every carry sum
+  within 0.06 fF of those with one). Bits 0-5 carry 10.9, 7.4, 4.9, 4.8,
+  3.4 and 2.6 fF a unit, bits 6-9 2.2-2.4: refsettle 0.0627 LSB at
+  slow_hot (signoff sim; 0.0656 with the Metal3 plane kept), latch 5 still
+  the worst.
+
+## Drawn DAC: the reset's release stepped the top plates by -0.2 LSB
+- Seen: cdac_block's release_step_lsb -0.218 LSB at tt on the extraction
+  (a copy of cdac_block's deck), about 0 on the schematic.
+- Cause: TOPN coupled 1.38 fF to RSTD, the dummies' gate, which rises by
+  VDD as the reset opens, and TOPP 0.60 fF: in the reset block's channel
+  above the switches RSTD's track lay between TOPP's and TOPN's, TOPN's
+  drops crossed it, and it ran on beside TOPN's track to its trunk on
+  TOPN's side.
+- Fix: the top plates share the lowest track of each channel, TOPP left
+  and TOPN right, and the tracks of RSTD and G, which step at the release,
+  reach as far each way: 1.27 and 1.24 fF to RSTD, release_step_lsb -0.016,
+  -0.012, -0.011 and -0.020 LSB at tt, slow_cold, slow_hot and fast_hot
+  (signoff sim signoff/petac.toml cdac_block).

@@ -91,6 +91,13 @@ because bit 6's clearing step and bit 5's own step both fall into bit 5's
 single cycle. Their NMOS, pulling the P side's plates to VREFN with about
 0.2 V of overdrive at the slow corners, slews: the drawn plates' ~3 fF a
 unit to VSS made bit 5's step late by 0.4 LSB until they were widened.
+Bit 5's drivers are as large as bit 6's, and both bits have predrivers
+four times the others' (2.4 and 4.8 um): bit 5 steps 3.1 ns before its
+latch, the charge its plates draw from the references is still ringing
+out of the stated network there, and the sooner it is drawn the less is
+left (a copy of refsettle's deck at slow_hot on one extraction: 0.080 LSB
+as drawn before, 0.074 with bit 5's drivers as bit 6's and its predrivers
+twice as large, 0.067 with them four times as large).
 The PMOS drivers sit in n-wells of their own tied to VREFP, their source:
 with the well at VDD their threshold rose with VDD, and at ss, -20 C,
 1.32 V bit 5's step was 0.33 LSB short 2.8 ns later. Their drains rise at
@@ -111,32 +118,52 @@ holds RST_TOP low for two cycles after a long EN low before the first reset.
 ### Drawing (layout/petac_cdac.py)
 
 Each side is a 34 x 34 grid at 4 um: the 32 x 32 units and a ring of
-dummies. Units lie in pairs mirrored about the array's centre lines: the
-columns at each distance from the centre belong to one bit (bit 9 to eight
-pairs, bit 8 to four, bit 7 to two, bit 6 to one), and the two middle
-columns hold bits 5 to 0 and the dummy, in row pairs likewise. The two
-sides are mirror images side by side. The drivers and predrivers lie in
-one strip below both arrays; the reset switches, their dummies and the
-boost with CB lie between the arrays.
+dummies. The columns at each distance from the centre belong to one bit in
+pairs mirrored about the array's centre line (bit 9 to eight pairs, bit 8
+to four, bit 7 to two, bit 6 to one). Of the two middle columns, column 16
+is bit 5's (its centroid 2 um off the centre line); column 17 holds bits 2
+to 0 and the dummy in rows 1-8, next to the drivers, and bits 4 and 3 in
+row pairs mirrored about row 20.5. The two sides are mirror images side by
+side. The drivers and predrivers lie in one strip below both arrays; the
+reset switches, their dummies and the boost with CB lie between the
+arrays.
 
-The top plates are one TopMetal1 mesh a side, a strap over every row and
-column. Each unit's Metal5 bottom plate drops through Via4 and Via3 to its
-bit's Metal3 line under the column (one line a column, or seven in the
-middle columns); the lines gather on Metal3 tracks below the array, where
-the drivers' outputs meet them. What the top plate couples to a bit's line
-is what the SAR sees as that bit's weight, so every unit is drawn alike: a
-Metal5 VSS line between every two columns and a frame inside the ring, a
-Metal4 VSS plane over the lines with a hole only at each unit's own via,
-and the ring's units with both plates on the top plate's net (shorted
-dummies), so that the outer units see what the inner ones see. Every unit
-then couples the same 422 aF to its own plate (Magic; 408 aF in the first
-and last rows of every column alike), a stub in proportion to each bit's
-weight, and the carry sums delta_n - sum(delta_k, k < n) stay small
-(cdac_wiring). In the middle columns a free track separates bit 5's line
-from bit 4's.
-There is no TopVia2 in the array, and the top plates' via stacks between
-the arrays are over 8 um from any line: Magic couples a TopVia2 to lines
-under it through any shield.
+Every bottom-plate line's capacitance to a net that does not move with it
+is charge that the bit's drivers draw from VREFP and put into VREFN at each
+step, and the stated reference network (1 ohm, 2 nF, 1 ohm) takes about
+2 ns to return it, so it is still there at the next latch. A line beside
+another bit's line held at the other reference counts twice, and the lines
+of bits k and k-1, which move in opposite directions when k is cleared and
+k-1 set, count twice too. So the lines are short and far apart: each
+unit's Metal5 bottom plate drops through a via stack (pads on Metal4 to
+Metal2) to its bit's Metal1 line under the column, one line a column at its
+centre and six in column 17, 0.6 um apart, with no bit beside the next
+lower one. The lines gather on Metal3 tracks 1.0 um apart below the array,
+in the order B0 B2 B4 B6 B8 B1 B3 B5 B7 B9 for the same reason, where the
+drivers' outputs meet them. Each P-side bottom plate then carries in
+wiring (fF, Magic): bit 0 10.9, bit 1 14.8, bit 2 19.5, bit 3 38.6, bit 4
+53.6, bit 5 81.6, bits 6-9 2.2-2.4 a unit, its top-plate stub included.
+
+What the top plate couples to a bit's line is what the SAR sees as that
+bit's weight, so every unit is drawn alike: a Metal5 VSS line between every
+two columns and a frame inside the ring, and the ring's units with both
+plates on the top plate's net (shorted dummies), so that the outer units
+see what the inner ones see. Every unit then couples the same 0.44 fF to
+its own top plate (Magic), a stub in proportion to each bit's weight, and
+the carry sums delta_n - sum(delta_k, k < n) stay small (cdac_wiring). The
+Metal1 lines lie 3.6 um under the plates and need no shield: a Metal3 VSS
+plane over them added 0.8 fF a unit to VSS and changed no carry sum by
+more than 0.1 fF. Metal3 lies only under the ring. There is no TopVia2 in
+the array, and the top plates' via stacks between the arrays are over 8 um
+from any line: Magic couples a TopVia2 to lines under it through any
+shield.
+
+In the reset block the two top plates share the lowest track of each
+channel, TOPP on the left and TOPN on the right, and RSTD and G, which step
+when the reset opens, lie beside both alike and reach as far each way:
+TOPP and TOPN couple 1.27 and 1.24 fF to RSTD (Magic), and the release
+steps the differential top plates by -0.011 to -0.020 LSB at the four
+corners (cdac_block).
 
 The converter benches simulate the extraction merged (layout/merge_cdac.py):
 each bit's units one cap_cmim of their summed area and perimeter, as the
