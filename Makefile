@@ -9,6 +9,8 @@
 #   make model-plots  the datasheet's curves from the last make test's run
 #   make layout   draw the pump: build/layout/petac_pump.gds (make pump-netlist
 #                 extracts it for the converter benches)
+#   make cdac-layout  draw the DAC: build/layout/petac_cdac.gds (make
+#                 cdac-netlist extracts it for the converter benches)
 #   make crossings  each block's shortest bench at the crossing corners
 #                 (outside CI; doc/crossings.md records the figures)
 

@@ -7,19 +7,18 @@ conversion's last decision, bit 0's test: after an odd code an input of
 505-511 converts to 512, after an even one an input of 512 or more converts
 to 511.
 
-Two runs of benches/idle512.sp at the corner:
-- calibration: hits 2.5, 3.5 and 4.5 ns before their CLK edge, 1.6 us
-  apart as in the test, so that each follows the same long wait; their
-  inputs in LSB (the code plus the final residue) give the parabola from
-  input to interval (a line through two of them missed 512 by about 1 LSB
-  at slow_hot, since the transfer bows, and calibration conversions 187.5
-  ns apart put the test's inputs 0.5 LSB low);
-- test: four conversions 1.6 us apart whose intervals that parabola puts at
-  inputs of 451.5, 511.5, 452.5 and 512.7 LSB: 511.5 follows an odd code
-  (CMP held at 1) and 512.7 an even one (held at 0). The parabola is good
-  to ~0.1 LSB at the setting inputs, far from 512, but puts inputs just
-  under 512 about 0.5 LSB low (bit 9's weight error at 512), so the tests
-  keep that margin within their straddle.
+Three runs of benches/idle512.sp at the corner:
+- calibration: hits 2.5 and 4.5 ns before their CLK edge, 187.5 ns apart;
+  their inputs in LSB (the code plus the final residue) give the line from
+  interval to input;
+- refinement: the four test intervals that the line gives, 187.5 ns apart;
+  each is then moved by its own input's miss along the line. The inputs are
+  in the DAC's real steps, so a line or a parabola through distant points
+  missed by up to 0.7 LSB (slow_hot); a wait of 1.6 us against 187.5 ns
+  moved the inputs by under 0.01 LSB;
+- test: the four conversions 1.6 us apart, at inputs of 451.5, 511.5,
+  452.5 and 512.5 LSB: 511.5 follows an odd code (CMP held at 1) and 512.5
+  an even one (held at 0).
 
 Figures:
 - straddle_tests: the fewer of the two kinds of test that the run reached:
@@ -37,17 +36,15 @@ Figures:
 import sys
 from pathlib import Path
 
-import numpy as np
-
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
 
 import blocks  # noqa: E402
 from measure import MeasureError, read_figures  # noqa: E402
 
 DECK = "benches/idle512.sp"
-CALIBRATION = [2.5e-9, 3.5e-9, 4.5e-9]
-TARGETS = [451.5, 511.5, 452.5, 512.7]
-GAP = {"calibration": 1600e-9, "test": 1600e-9}
+CALIBRATION = [2.5e-9, 4.5e-9]
+TARGETS = [451.5, 511.5, 452.5, 512.5]
+GAP = {"calibration": 187.5e-9, "refinement": 187.5e-9, "test": 1600e-9}
 # a right code's final residue, with the comparator's noise and offset
 RESIDUE = (-0.25, 1.25)
 # the straddle: inputs within 7 LSB of 512, the span of the wrong codes that
@@ -75,15 +72,16 @@ def run(name, intervals, env):
 def main():
     env = blocks.environment()
     cal = run("calibration", CALIBRATION, env)
-    xs = [cal[f"input_lsb_{k}"] for k in range(len(CALIBRATION))]
-    if not all(b - a > 25 for a, b in zip(xs, xs[1:])):
-        raise MeasureError("calibration inputs " + ", ".join(f"{x:.2f}" for x in xs) + " LSB: no slope")
-    fit = np.polyfit(xs, CALIBRATION, 2)
-    intervals = [float(np.polyval(fit, x)) for x in TARGETS]
-    slope = float(np.polyval(np.polyder(fit), 512.0))
+    xa, xb = cal["input_lsb_0"], cal["input_lsb_1"]
+    if not xb - xa > 50:
+        raise MeasureError(f"calibration inputs {xa:.2f} and {xb:.2f} LSB: no slope")
+    slope = (CALIBRATION[1] - CALIBRATION[0]) / (xb - xa)
     print(f"calibration_lsb_ps = {slope * 1e12:.4f}")
-    for x, d in zip(TARGETS, intervals):
-        print(f"interval for {x} LSB: {d * 1e9:.4f} ns")
+    first = [CALIBRATION[0] + (x - xa) * slope for x in TARGETS]
+    near = run("refinement", first, env)
+    intervals = [d + (x - near[f"input_lsb_{k}"]) * slope for k, (x, d) in enumerate(zip(TARGETS, first))]
+    for k, (x, d) in enumerate(zip(TARGETS, intervals)):
+        print(f"interval for {x} LSB: {d * 1e9:.4f} ns (the line's missed by {near[f'input_lsb_{k}'] - x:+.3f} LSB)")
 
     test = run("test", intervals, env)
     codes = [int(test[f"code_{k}"]) for k in range(len(TARGETS))]
