@@ -9,10 +9,10 @@ XMN Y A VSS VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}   ; set per bit by the call
 * ---- one bit: predriver, two bottom-plate drivers, two capacitors ----
 * k: bit; wn/wp: drivers, ngn/ngp their fingers (at most 5 um each: the
 * kit's PSP loses current on wider ones); pwn/pwp: predrivers (~1/10 taper)
-.subckt petac_cdac_bit VDD VSS B TOPP TOPN VREFP VREFN k=0 wn=0.5u wp=0.9u ngn=1 ngp=1 pwn=0.5u pwp=1u pgn=1 pgp=1
+.subckt petac_cdac_bit VDD VSS B TOPP TOPN VREFP VREFN k=0 wn=0.5u wp=0.9u ngn=1 ngp=1 pwn=0.5u pwp=1u pgn=1 pgp=1 au=1.93
 .param nu = {pow(2,k)}
-.param su = {4*nu}
-.param lc = {(su - sqrt(su*su - 16*nu))/2}
+.param su = {2*au*nu}
+.param lc = {(su - sqrt(su*su - 4*au*au*nu))/2}
 .param wc = {su - lc}
 XI1 VDD VSS B BN petac_cdac_inv wn={pwn} wp={pwp} ngn={pgn} ngp={pgp}  ; BN = NOT B
 XI2 VDD VSS BN BP petac_cdac_inv wn={pwn} wp={pwp} ngn={pgn} ngp={pgp} ; BP = B
@@ -22,8 +22,9 @@ XMNP BOTP BP VREFN VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}   ; Vgs VDD - 0.375 
 * N side: B = 1 puts the bottom plate at VREFP
 XMPN BOTN BN VREFP VREFP sg13_lv_pmos w={wp} l=0.13u ng={ngp} ; as XMPP
 XMNN BOTN BN VREFN VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}   ; as XMNP
-* one cap_cmim with the area and perimeter of 2^k 2 x 2 um units:
-* w l = 4 2^k um2, 2 (w + l) = 8 2^k um
+* one cap_cmim with the area and perimeter of 2^k units of au x au um
+* (1.93 um: with the 0.44 fF its drawn straps add, a 2.0 um unit's 6.3 fF):
+* w l = au^2 2^k um2, 2 (w + l) = 4 au 2^k um
 XCP TOPP BOTP cap_cmim w={wc*1e-6} l={lc*1e-6}   ; top plate (less parasitic) on TOPP
 XCN TOPN BOTN cap_cmim w={wc*1e-6} l={lc*1e-6}   ; as XCP
 .ends petac_cdac_bit
@@ -59,8 +60,8 @@ XB3 VDD VSS B3 TOPP TOPN VREFP VREFN petac_cdac_bit k=3 wn=2.5u wp=2.75u
 XB2 VDD VSS B2 TOPP TOPN VREFP VREFN petac_cdac_bit k=2 wn=1.3u wp=1.4u
 XB1 VDD VSS B1 TOPP TOPN VREFP VREFN petac_cdac_bit k=1 wn=0.8u
 XB0 VDD VSS B0 TOPP TOPN VREFP VREFN petac_cdac_bit k=0 wn=0.8u
-XCDP TOPP VREFN cap_cmim w=2u l=2u   ; dummy unit: 1024 units a side, plate where a 1 bit's is
-XCDN TOPN VREFP cap_cmim w=2u l=2u   ; as XCDP
+XCDP TOPP VREFN cap_cmim w=1.93u l=1.93u   ; dummy unit: 1024 units a side, plate where a 1 bit's is
+XCDN TOPN VREFP cap_cmim w=1.93u l=1.93u   ; as XCDP
 
 * reset to VCM
 XBST VDD VSS VCM RST_TOP G petac_cdac_boost    ; one boost: both switches open at one instant

@@ -24,6 +24,11 @@ TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 
 # ---- the array ----
 PITCH = 4.0          # unit pitch: M5 plate 3.2 + VSS line 0.2 + 2 x 0.3
+# unit MIM side: 1.93 um, so that with the 0.44 fF each unit couples from
+# its TopMetal1 straps to its own Metal5 plate (Magic) the unit is the 6.3 fF
+# of a 2.0 um one alone; 2.0 um units drawn gave LSBs 6% long (10.32 ps at
+# PCODE 63 at slow_hot against its 10 ps row, CI run of commit 12b8c4e)
+UNIT = 1.93
 NCELL = 34           # 32 x 32 units and a ring of dummies
 SIDE = NCELL * PITCH
 # Column pairs by distance from the centre (0 = the two middle columns):
@@ -124,7 +129,10 @@ def via_stack(cell, x, y, low, high):
 def draw_array(lib):
     """One side (the P side's orientation): array at (0, 0)..(SIDE, SIDE), lines down to the tracks."""
     unit = gdstk.Cell("petac_cdac_unit")
-    unit.add(gdstk.Reference(lib["cmim_2u"], (-1.0, -1.0)))
+    unit.add(gdstk.Reference(lib["cmim_unit"], (-UNIT / 2, -UNIT / 2)))
+    # the plate kept at 3.2 um (the 2.0 um unit's), as every line and via
+    # stack under it was placed for
+    rect(unit, M5, -1.6, -1.6, 1.6, 1.6)
     half = gdstk.Cell("petac_cdac_array")
     for i in range(NCELL):
         for j in range(NCELL):
@@ -219,7 +227,7 @@ def draw_array(lib):
 
 def make_pcells(devices):
     """Kit PCells, one at a time, into build/layout/petac_cdac_devices.gds."""
-    spec = [{"name": "cmim_2u", "pcell": "cmim", "params": {"w": "2u", "l": "2u"}},
+    spec = [{"name": "cmim_unit", "pcell": "cmim", "params": {"w": "%gu" % UNIT, "l": "%gu" % UNIT}},
             {"name": "cmim_14u", "pcell": "cmim", "params": {"w": "14u", "l": "14u"}},
             {"name": "ptap", "pcell": "ptap1", "params": {"w": "0.78u", "l": "0.78u"}},
             {"name": "ntap", "pcell": "ntap1", "params": {"w": "1u", "l": "1u"}}]

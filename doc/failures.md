@@ -734,3 +734,20 @@ said otherwise.
   reach as far each way: 1.27 and 1.24 fF to RSTD, release_step_lsb -0.016,
   -0.012, -0.011 and -0.020 LSB at tt, slow_cold, slow_hot and fast_hot
   (signoff sim signoff/petac.toml cdac_block).
+
+## Drawn DAC: LSBs 6% long, 10.32 ps at PCODE 63 against 10
+- Seen: the CI run of commit 12b8c4e, with the DAC extracted: lsb_pcode63
+  10.28 and 10.32 ps at slow_cold and slow_hot (limit 10), the LSB at
+  PCODE 22 24.2 to 29.0 ps (22.7 to 27.3 on the schematic DAC), the model's
+  fine_lsb 10.39 ps at slow_hot.
+- Cause: each unit's TopMetal1 straps lie over the Metal5 bottom plate's
+  0.6 um rim outside the MIM, and couple 0.44 fF of the top plate to the
+  unit's own bottom plate (cdac_wiring: delta_9 224.6 fF over 512 units). The
+  coupling switches with the bit, so each unit weighs 6.76 fF instead of
+  6.32: an LSB of charge 7% larger, the same for every bit (no carry sum
+  moves), and the time per LSB with it.
+- Fix: units of 1.93 x 1.93 um, Metal5 plate kept at 3.2 um: 5.90 fF of MIM
+  and 0.45 fF of strap coupling, 6.35 fF a unit (cdac_wiring on the new
+  extraction). lsb_pcode63 9.72 ps at slow_hot (signoff sim signoff/petac.toml
+  gain_fine); carry sums at most 0.30 fF; cdac_msb_weight -0.26 to 0.06 LSB
+  over ten samples (signoff run signoff/petac_cdac.toml, SIGNOFF PASS).
