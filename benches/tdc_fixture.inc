@@ -1,7 +1,7 @@
 * tdc_fixture.inc: the converter between its bench sources and drivers
 * Each bench defines the generators clk, clkc, en, hit and the PCODE bits
-* p5..p0 (or includes tdc_pcode22.inc), and includes this file. HIT, CLK and
-* CLKC reach the pins through drivers; the references and IBIAS come through
+* p5..p0 (or includes tdc_pcode22.inc), and includes this file. HIT and CLK
+* reach the pins through drivers; the references and IBIAS come through
 * the source network that README.md's interface table states.
 .include cells/petac_tdc.spice
 .param vcm=0.55 vrp=0.725 vrn=0.375 rref=1 cdec=2n rcm=10 ccm=500p
@@ -30,14 +30,17 @@ IB vdd ibias 10u
 RIB vdd ibias 20Meg
 CIB ibias 0 0.5p
 
-* HIT, CLK and CLKC through on-chip-like drivers, with their lines
+* HIT and CLK through on-chip-like drivers, with their lines. CLKC reaches
+* only the logic's input bridge, so its source's 30 ps ramp is the pin: a
+* driver there added no load or edge that any device sees, only ~90 ps of
+* delay, and its own switching took a quarter of convtime's Newton
+* iterations (tt: 15017 with it, 11430 without, the same code).
 .include benches/drivers.inc
 XDHIT vdrv 0 hit hit_pin bench_drv
 XDCLK vdrv 0 clk clk_pin bench_drv
-XDCLKC vdrv 0 clkc clkc_pin bench_drv
+VCLKCP clkc clkc_pin 0
 CWHIT hit_pin 0 20f   ; ~200 um of line
 CWCLK clk_pin 0 20f
-CWCLKC clkc_pin 0 20f
 
 XTDC vdd vddd 0 vcm vrefp vrefn ibias hit_pin clk_pin clkc_pin en p5 p4 p3 p2 p1 p0
 + c9 c8 c7 c6 c5 c4 c3 c2 c1 c0 valid ready stop petac_tdc
