@@ -4,8 +4,10 @@ Design review
 Each case below is a fault that a review of petac found, worked through a
 concrete case: R1 to R9 from the review of the architecture before any
 circuit existed, S1 to S3 from the second review of it, D1 to D7 from
-the review of the first whole converter, and E1 to E7 from the review of
-the converter with its model and logic. Each row gives the failing case,
+the review of the first whole converter, E1 to E7 from the review of
+the converter with its model and logic, F1 to F4 from the review of the
+converter as built, and G2 from the review of the plan for the drawn DAC
+and the array (G1 and G3 to G5 are the array's, not built yet). Each row gives the failing case,
 its severity, the fix (or the reason for none) and the bench or test that
 covers it. Figures name the run that made them, ``signoff sim
 signoff/petac.toml BENCH --corner C`` unless the row says otherwise; an item
@@ -144,8 +146,8 @@ a case that the specification does not name, *low* is a limitation to state.
        of source resistance, 2 nF of decoupling at each pin and 1 ohm of line.
        Every converter bench drives the references through exactly that.
        10 ohm and 1 nF gave 0.51 LSB, 2 ohm and 2 nF 0.17 LSB.
-     - refsettle at slow_hot: the worst error at any latch 0.055 LSB
-       (limit 0.1).
+     - refsettle at slow_hot on the extracted DAC: the worst error at any
+       latch 0.059 LSB (limit 0.1; CI run of commit e4514b7).
    * - D3
      - The comparator's input capacitance makes the LSB at the comparator
        ~10% smaller than the DAC's.
@@ -282,3 +284,65 @@ a case that the specification does not name, *low* is a limitation to state.
      - It checks them and OpenROAD-flow-scripts' IHP SG13G2 platform before
        any build; OpenSTA runs inside OpenROAD.
      - .ci/run.
+   * - F1
+     - At slow_hot the comparator's first decision after PRE_ON, at 0.5 LSB,
+       took 1.72-1.87 ns against the ~1.5 ns at which the logic samples CMP,
+       so the logic took the held Q: at PCODE 63 after ~1.6 us with no hit,
+       inputs of 505-511 converted to 512 after an odd code, or 512 went
+       missing after an even one. The tail switch kicked VBNC (a 3 uA diode)
+       by 46 mV and the preamplifier's outputs sagged.
+     - high
+     - A canceller on VBNC (a device driven opposite to the tail switch) and
+       about 1 pF on VBNC inside the comparator; the benches load CMP with
+       the routed pin's 21 fF.
+     - comp_settle at slow_hot and slow_cold (row comp_turn_on): Q read
+       1.345 ns after the first LATCH after a long PRE_ON low, in both held-Q
+       states, right at both corners (first decisions 1.05 and 1.20 ns at slow_hot, 1.03 and 1.18 ns at
+       slow_cold, CI run of commit e4514b7); idle512 at
+       slow_hot (rows idle512_codes, idle512_straddle): 511.34 LSB after
+       code 451 gives 511 and 512.68 LSB after code 452 gives 512 (first
+       decisions 1.15 and 1.00 ns, same run). The
+       comparator before the canceller gives 512 and 511 on the same bench
+       (1.77 and 1.62 ns), its failing case.
+   * - F2
+     - The carries bench's intervals gave 124/125, 253/254, 510/511 and
+       766/767 at slow_hot: no conversion crossed a major carry.
+     - medium
+     - The deck finds its intervals from two calibration conversions at the
+       corner, places each pair about its carry, and fails unless every pair
+       straddles it.
+     - carries at slow_hot (rows carries_residue, carries_decisions_low,
+       carries_decisions_high): codes 127/128, 255/256, 512/511 and 767/768;
+       worst latch residue 0.048 LSB, final residues 0.25 to 0.77 LSB (CI run
+       of commit e4514b7).
+   * - F3
+     - comp_block at ff with wcs passives gave 434 MHz against 450, and
+       doc/crossings.md showed the comparator before its redesign.
+     - medium
+     - The preamplifier's tail at 68 units (204 uA), its loads 4% lower and
+       the gate capacitors that set its pole at 3.3 um; the crossings rerun
+       and recorded.
+     - ``make crossings``: doc/crossings.md, every block row met at the five
+       crossing corners (comp_block at ff_wcs 468 MHz).
+   * - F4
+     - VALID rose 1.197 ns after CLKC's falling edge and the slowest CODE bit
+       1.499 ns (slow corner, routed), so a register clocked by VALID could
+       take the previous code.
+     - medium
+     - The datasheet states that CODE and VALID are sampled on CLKC's rising
+       edge; the flow's SDC holds both to settle at least 1 ns before it.
+     - flow at its slow and fast corners (rows flow_slack_slow and
+       flow_slack_fast); flow/README.md.
+   * - G2
+     - A wiring budget of 0.6 fF on every bit line does not bound the MSB
+       step: equal coupling on bits 0-8 and none on bit 9 puts the 511 to 512
+       step 0.85 LSB off.
+     - high
+     - Every unit drawn alike (its own via stack down to its bit's Metal1
+       line under the plates), so each bit's coupling to its top plate is in
+       proportion to its units; the carry sums delta_n - sum(delta_k, k < n)
+       printed from the extraction and held under 0.6 fF for n = 6 to 9.
+     - signoff run signoff/petac_cdac.toml (row cdac_carry_coupling:
+       0.30 fF; row cdac_msb_weight over ten samples: -0.26 to 0.06 LSB;
+       faults cdac_bit4_line_metal4, cdac_bit9_unit_on_bit8 and
+       cdac_bit9_unit_to_bit8_line caught).

@@ -19,7 +19,11 @@ block rows of signoff/petac.toml and the extracted pump, one simulation at a
 time. The figures below are from that run on the tree of commit 6b177fa
 (2026-12-23, 8 cores shared, 541 CPU-s for the 25 runs): the comparator
 with its VBNC canceller and its 204 uA tail, Q loaded by 21 fF in
-comp_block. pump_block.pcode5_error_pct is printed by the same runs.
+comp_block. pump_block.pcode5_error_pct is printed by the same runs. The
+cdac_block and comp_block rows below are from a later run of those two
+benches alone on the drawn DAC's extraction (1.93 um units), on the tree of
+commit e4514b7 (2026-12-23, each run by `signoff sim crossings/petac.toml
+BENCH --corner C`, ten at a time); every row met.
 
 ## Results
 
@@ -33,15 +37,16 @@ comp_block. pump_block.pcode5_error_pct is printed by the same runs.
 | bias_block.ipump_ua (20.9 to 23.1) | 22.29 | 22.48 | 22.40 | 22.21 | 22.47 |
 | bias_block.ipump_err_pct_pcode5 (+-5) | 1.35 | 2.51 | 1.82 | 0.97 | 2.48 |
 | bias_block.ipump_err_pct_pcode63 (+-5) | 1.31 | 2.07 | 1.78 | 0.91 | 2.04 |
-| cdac_block.reset_residue_lsb (+-0.25) | 1e-5 | 1e-6 | 2e-6 | 3e-6 | 1e-5 |
-| cdac_block.bit5_settle_err_lsb (+-0.25) | -0.052 | -0.041 | -0.041 | -0.051 | -0.047 |
-| cdac_block.boost_vgs (V) | 1.15 | 0.90 | 1.10 | 0.91 | 1.14 |
+| cdac_block.reset_residue_lsb (+-0.25) | 2e-5 | -1e-6 | -5e-7 | 2e-5 | 1e-5 |
+| cdac_block.bit5_settle_err_lsb (+-0.25) | -0.049 | -0.056 | -0.056 | -0.066 | -0.062 |
+| cdac_block.release_step_lsb (printed) | -0.023 | -0.014 | -0.022 | -0.015 | -0.017 |
+| cdac_block.boost_vgs (V) | 1.09 | 0.85 | 1.05 | 0.85 | 1.09 |
 | comp_block.decide_ok, recover_ok (1) | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
 | comp_block.preamp_bw_mhz (at least 450) | 496 | 653 | 593 | 654 | 468 |
 | comp_block.preamp_gain | 10.8 | 6.7 | 9.6 | 8.6 | 8.7 |
 | comp_block.tail_v (V) | 0.207 | 0.334 | 0.279 | 0.202 | 0.341 |
-| comp_block.t_decide_ps | 647 | 761 | 462 | 1124 | 547 |
-| comp_block.lsb_mv | 0.579 | 0.551 | 0.554 | 0.559 | 0.576 |
+| comp_block.t_decide_ps | 647 | 762 | 462 | 1125 | 547 |
+| comp_block.lsb_mv | 0.568 | 0.541 | 0.543 | 0.548 | 0.565 |
 
 Every row is met at every crossing (the run's log ends "0 rows missed").
 
@@ -60,11 +65,11 @@ Every row is met at every crossing (the run's log ends "0 rows missed").
   everywhere.
 - **The DAC's one-cycle settling** read 0.336 LSB at slow_cold_hv in the
   run of 51e45c9 while the bottom-plate PMOS drivers' n-well sat at VDD
-  (doc/failures.md); with the well at VREFP it reads -0.052 LSB there. The
+  (doc/failures.md); with the well at VREFP it reads -0.049 LSB there (drawn DAC). The
   row cdac_one_cycle_settling_hv in signoff/petac.toml holds the case in
   CI, at slow_cold with vdd = 1.32 V (0.334 LSB with the well at VDD).
 
-The reset switch's boost (0.90 V of Vgs at fast_hot_lv, 0.91 V at ss_bcs,
-the low-supply crossings) and the comparator's tail (0.202 V at ss_bcs)
-keep their margins. comp_block's slowest decision, 1.124 ns at ss_bcs
-with 21 fF on Q, is under its 1.177 ns at slow_hot.
+The reset switch's boost (0.85 V of Vgs at fast_hot_lv and at ss_bcs, the
+low-supply crossings, on the drawn DAC) and the comparator's tail (0.202 V
+at ss_bcs) keep their margins. comp_block's slowest decision, 1.125 ns at
+ss_bcs with 21 fF on Q, is under its 1.177 ns at slow_hot.

@@ -69,16 +69,18 @@ as much into VREFN in under a nanosecond.
 | VREFN | 0.375 V | at most 1 ohm | at least 2 nF | at most 1 ohm |
 | VCM | 0.55 V | at most 10 ohm | at least 500 pF | at most 1 ohm |
 
-Through exactly this network the reference error at any latch is 0.055 LSB
-at slow_hot (refsettle, limit 0.1 LSB). With 10 ohm and 1 nF it was 0.51 LSB.
+Through exactly this network the reference error at any latch is 0.059 LSB
+at slow_hot (refsettle on the extracted DAC, CI run of commit e4514b7, limit
+0.1 LSB). With 10 ohm and 1 nF it was 0.51 LSB (schematic DAC).
 
 **Bias.** IBIAS is 10 uA into the pin from a source of at least 10 Mohm (a
 cascoded mirror). The bias bank runs whether EN is high or low.
 
 **Clocks.** CLK and CLKC are 160 MHz. CLKC has a fixed phase to CLK (the
 benches use 3.7 ns). HIT, CLK and CLKC are expected from standard-cell
-buffers; the benches drive them through a two-inverter driver of kit
-devices with about 20 fF of line.
+buffers; the benches drive HIT and CLK through a two-inverter driver of kit
+devices with about 20 fF of line. CLKC reaches only the logic, so the
+benches give it as a 30 ps ramp at the pin.
 
 **PCODE and EN.** IPUMP is PCODE x 1 uA and each pump output carries four
 times that. PCODE 22 gives about 25 ps, 63 the finest LSB (at most 10 ps at
@@ -89,16 +91,16 @@ EN must stay low for t_PCODE = 60 us (49 us at slow_cold, biasstep).
 ## Timing
 
 A conversion runs as follows (the convtime bench at every corner, CI run of
-commit 8fb8c94; CLKC cycles are 6.25 ns).
+commit e4514b7; CLKC cycles are 6.25 ns).
 
 | event | when |
 |---|---|
 | EN rises | the logic leaves reset through two synchroniser stages |
-| first READY | 78.3 to 79.4 ns after EN over the corners |
+| first READY | 78.3 to 79.2 ns after EN over the corners |
 | HIT | while READY is high; its rising edge starts the interval |
 | STOP | the first CLK edge, delayed by about 1 ns, whose mid tap saw the hit |
-| VALID, CODE | 101.3 to 102.4 ns after STOP; CODE stays until the next conversion starts or EN falls |
-| READY again | 145.1 to 146.1 ns after STOP |
+| VALID, CODE | 101.3 to 102.2 ns after STOP; CODE stays until the next conversion starts or EN falls |
+| READY again | 145.0 to 146.0 ns after STOP |
 
 CODE and VALID change together on a falling edge of CLKC and must be
 sampled on CLKC's next rising edge, by a register clocked by CLKC. VALID is
@@ -127,44 +129,54 @@ of a bin is the pedestal of 32 plus the turn-on offset.
 
 Corners: tt (1.20 V, 27 C), slow_cold (ss, 1.08 V, -20 C), slow_hot (ss,
 1.08 V, 85 C) and fast_hot (ff, 1.32 V, 85 C). Every figure is from the CI
-run of commit 8fb8c94 (`signoff run signoff/petac.toml`, its spec/values.csv
+run of commit e4514b7 (`signoff run signoff/petac.toml`, its spec/values.csv
 and the benches' logs). The source column says what was simulated:
-*extracted* is the whole converter with the pump drawn and extracted and the
-other blocks as schematics, *model* is the Python model with its parameters
-from block simulations at that corner (pump, PFD and DAC with the pump
-extracted), *logic* is the RTL or its routed netlist.
+*extracted* is the whole converter with the pump and the DAC drawn and
+extracted and the PFD, bias bank, pump filters and comparator as
+schematics, *model* is the Python model with its parameters from block
+simulations at that corner (pump, PFD, DAC and comparator, with the pump and
+the DAC extracted), *logic* is the RTL or its routed netlist.
 
 | figure | limit | tt | slow_cold | slow_hot | fast_hot | source |
 |---|---|---|---|---|---|---|
-| LSB before trim, PCODE 22 (ps) | 20 to 30 | 25.1 | 27.3 | 27.3 | 22.7 | extracted |
-| codes at 0-200 ps rise strictly (smallest step, LSB) | at least 1 | 2 (5 samples: 2, 2, 2, 2, 2) | 1 | 2 | 2 | extracted |
-| stop to ready (ns) | at most 200 | 145.5 | 146.1 | 146.1 | 145.1 | extracted |
-| power at 5 MS/s (uW) | at most 800 | 752.5 | | | | extracted and logic |
-| DNL after gain trim, 0.5-20 ns (LSB) | at most 0.5 | 0.115 (worst of 5 samples) | 0.020 | 0.020 | 0.010 | model |
-| single-shot precision, worst over 0.5-20 ns (ps) | at most 15 | 12.4 | 12.7 | 13.0 | 11.8 | model, noise estimated |
-| model against transistor codes, sixteen intervals (LSB) | at most 2 | 2 | 1 | 1 | 2 | model and extracted |
-| LSB at PCODE 63 (ps) | at most 10 (stretch) | 8.9 | 9.8 | 9.8 | 8.1 | model |
-| precision at PCODE 63 (ps) | at most 8 (stretch) | 4.3 | 4.7 | 4.8 | 4.2 | model, noise estimated |
-| INL after gain and offset trim (LSB) | at most 1 (stretch) | 0.24 | **1.00** | **1.23** | 0.02 | model |
-| LSB at PCODE 4 (ps) | at least 100 | 135 | 149 | 149 | 121 | extracted |
+| LSB before trim, PCODE 22 (ps) | 20 to 30 | 25.3 | 27.3 | 27.3 | 22.9 | extracted |
+| codes at 0-200 ps rise strictly (smallest step, LSB) | at least 1 | 2 (5 samples: 2, 2, 2, 2, 2) | 1 | 1 | 2 | extracted |
+| stop to ready (ns) | at most 200 | 145.5 | 146.0 | 146.0 | 145.0 | extracted |
+| power at 5 MS/s (uW) | at most 800 | 756.6 | | | | extracted and logic |
+| DNL after gain trim, 0.5-20 ns (LSB) | at most 0.5 | 0.160 (worst of 5 samples) | 0.035 | 0.040 | 0.045 | model |
+| single-shot precision, worst over 0.5-20 ns (ps) | at most 15 | 12.0 | 13.1 | 13.1 | 12.3 | model, noise estimated |
+| model against transistor codes, sixteen intervals (LSB) | at most 2 | 1 | 1 | 1 | 1 | model and extracted |
+| LSB at PCODE 63 (ps) | at most 10 (stretch) | 8.9 | 9.7 | 9.8 | 8.1 | model |
+| LSB at PCODE 63 (ps) | at most 10 (review D5) | | 9.70 | 9.70 | | extracted |
+| precision at PCODE 63 (ps) | at most 8 (stretch) | 4.2 | 4.7 | 4.9 | 4.3 | model, noise estimated |
+| INL after gain and offset trim (LSB) | at most 1 (stretch) | 0.59 | 0.46 | 0.74 | 0.68 | model |
+| LSB at PCODE 4 (ps) | at least 100 | | | | 122.6 | extracted |
 | turn-on overlap T_on (ps) | 200 to 400 | 259 | 291 | 288 | 336 | schematic PFD |
 | VDD noise for 2 ps of stop-edge shift (mV, peak) | at least 3 | 10.1 | 5.6 | 3.5 | 17.3 | schematic PFD and bias |
 | stop-edge jitter (ps RMS) | 2 (budget line) | 1.46 | 1.64 | 1.67 | 1.32 | schematic PFD, estimate from .noise |
-| comparator noise (LSB) | at most 0.25 | 0.187 | 0.154 | 0.225 | 0.241 | schematic, estimate from .noise |
+| comparator noise (LSB) | at most 0.25 | 0.193 | 0.159 | 0.233 | 0.250 | schematic, estimate from .noise |
+| comparator's first decision after PRE_ON, Q read 1.345 ns after LATCH (ns, rising and falling) | right at the read | | 1.03, 1.18 | 1.05, 1.20 | | schematic comparator, extracted DAC |
 
-Figures in bold miss their limit; the INL row is a stretch row and gates
-nothing. The LSB at PCODE 4 at the corners other than fast_hot is from the
-CI run of commit 3ba63c9, before the pump's mirrors were redrawn with the
-same ratios; CI keeps that row at the corner where it binds. The turn-on offset, which is taken before trim and binds
-nothing, makes the pump's charge that of an interval 1.44 ns (fast_hot) to
-1.77 ns (slow_cold) longer than the input (model, t_u): U's extra width
-from the delay line and the overlap.
+No figure misses its limit; the stretch rows gate nothing. CI holds the LSB
+at PCODE 63 at the slow corners, where the pump's current is least, and the
+LSB at PCODE 4 at fast_hot, where it is largest. The turn-on offset, which
+is taken before trim and binds nothing, makes the pump's charge that of an
+interval 1.45 ns (fast_hot) to 1.79 ns (slow_cold) longer than the input
+(model, t_u): U's extra width from the delay line and the overlap.
+
+The comparator's first decision after a long PRE_ON low is right at the
+logic's earliest sample, 1.345 ns after LATCH, with CMP loaded by its routed
+21 fF (comp_settle, at both slow corners). A user's worst sequence around
+code 512 converts right: at PCODE 63, slow_hot, after 1.5 us with PRE_ON
+low, an input of 511.34 LSB after code 451 (CMP held at 1) gives 511 and
+one of 512.68 LSB after code 452 (CMP held at 0) gives 512, with first
+decisions of 1.15 and 1.00 ns (idle512).
 
 The precision at 20 ns, where it is worst, breaks down as follows at tt
-(model, each part alone, in time): the pump's current noise 7.9 ps, of which
-6.6 ps remains from 1 kHz up; quantization 7.3 ps; the comparator's noise
-4.7 ps; the stop edge's jitter 1.5 ps; kT/C of the reset 1.4 ps. At slow_hot,
-the worst corner (13.0 ps), they are 8.1, 7.9, 6.2, 1.7 and 1.6 ps. The
+(model, each part alone, in time): the pump's current noise 8.0 ps, of which
+6.7 ps remains from 1 kHz up; quantization 7.3 ps; the comparator's noise
+4.9 ps; the stop edge's jitter 1.5 ps; kT/C of the reset 1.5 ps. At slow_hot,
+the worst corner (13.1 ps), they are 8.0, 7.9, 6.4, 1.7 and 1.7 ps. The
 pump's and the comparator's noise and the jitter are estimates from .noise,
 since ngspice has no noise in a transient. The pump's spectrum is
 integrated from 1 Hz: slower flicker noise acts as a drift of the gain over
@@ -175,7 +187,7 @@ bias bank (5 ps, 6 ps at slow_cold) and the output units' thermal noise
 units grew to 15 x 3 um, is now small.
 
 **Gain trim.** The LSB before trim is set by PCODE and moves with the
-corner (22.5 to 27.6 ps at PCODE 22). The user trims it either by choosing
+corner (22.9 to 27.3 ps at PCODE 22, gain bench). The user trims it either by choosing
 PCODE so that the LSB lands on the wanted value, or by scaling CODE
 digitally with the measured LSB (from a code-density test against the
 counter clock). DNL and precision are taken after that scale; INL after
@@ -191,26 +203,26 @@ the scale and an offset.
 
 ![LSB against PCODE](plots/lsb_vs_pcode.png)
 
-The first three are the model at tt (model bench, CI run of commit 8fb8c94);
-the last is the transistor gain benches at PCODE 4, 22 and 63 (CI run of
-commit 3ba63c9, every corner). `make model-plots` makes them with
+The first three are the model at tt (model bench, CI run of commit e4514b7);
+the last is the transistor gain benches at PCODE 22 (every corner), 63 (the
+slow corners) and 4 (fast_hot), from the same run. `make model-plots` makes them with
 doc/plots/plot_model.py from the run folders of the last `make test`.
 One conversion on transistors is plotted in doc/plots/conversion_tt.png.
 
 ## Power by rail
 
-At tt, 5 MS/s, PCODE 22, CLK running (power bench, CI run of commit 8fb8c94):
+At tt, 5 MS/s, PCODE 22, CLK running (power bench, CI run of commit e4514b7):
 
 | rail | uW |
 |---|---|
-| VDD (analog blocks, IBIAS's 10 uA included) | 553.3 |
-| VREFP | 17.2 |
-| VREFN (returned) | 8.9 |
+| VDD (analog blocks, IBIAS's 10 uA included) | 550.8 |
+| VREFP | 21.6 |
+| VREFN (returned) | 11.2 |
 | VCM (returned) | 0.2 |
 | VDDD (logic, from its placed netlist at a 5 MS/s activity) | 172.8 |
-| total, each rail by its magnitude | 752.5 |
+| total, each rail by its magnitude | 756.6 |
 
-The comparator's preamplifier (195 uA) is biased only while PRE_ON is high,
+The comparator's preamplifier (204 uA) is biased only while PRE_ON is high,
 from a cycle and a half before a conversion's first LATCH to its last, about
 44% of the time at 5 MS/s; a 3 uA keep-alive holds its tail node between
 conversions. The pump's two 88 uA sources run all the time, since its
@@ -247,7 +259,32 @@ current at every corner. The converter benches simulate Magic's extraction
 with its parallel fingers merged (`make pump-netlist`) into copies of one
 finger, which the kit's model sees as it sees Magic's separate fingers
 (a merged multi-finger device would lose part of its gate fringe
-capacitance); convtime at tt gives the same code on both netlists. The routed SAR logic takes 5,309 um2 of cells (381
+capacitance); convtime at tt gives the same code on both netlists.
+
+![The DAC's layout](plots/cdac_layout.png)
+
+The DAC (both arrays, their bottom-plate drivers and predrivers, the reset
+switches with their dummies and the boost) is drawn by layout/petac_cdac.py
+from the kit's PCells and wired with gdstk; it takes 55,439 um2 (311.0 x
+178.3 um, an aspect ratio of 1.74). Each side is 32 x 32 units of 1.93 x
+1.93 um cap_cmim at a 4 um pitch in a ring of dummy units, each bit's units
+spread symmetrically about the array's centre; the two sides are mirror
+images side by side, with the reset block between them and the drivers in
+one strip below. doc/operation.md describes the drawing. `signoff run
+signoff/petac_cdac.toml` (CI run of commit e4514b7, SIGNOFF PASS) checks
+DRC, LVS, extraction, bit 9 against bits
+0-8 plus one LSB on the drawn arrays over ten mismatch samples
+(cdac_msb_weight, -0.26 to 0.06 LSB; limit 0.5) and the carry sums of the lines' coupling to the
+top plates (cdac_carry_coupling, 0.30 fF; limit 0.6 fF), and catches a
+unit of bit 9 wired to bit 8's line both by LVS and by cdac_msb_weight.
+Magic extracts the drawn DAC (capacitance only, 2,313 units) in about 8 s;
+`make cdac-netlist`, with the drawing's PCells and the merge, takes about a
+minute. The converter benches simulate the extraction with each bit's units
+merged into one cap_cmim of their summed area and perimeter and every wiring
+capacitor kept; convtime at tt gives the same code on Magic's netlist as
+extracted and on the merged one (cdac_merge_code).
+
+The routed SAR logic takes 5,309 um2 of cells (381
 cells) in a 130 x 130 um block (flow bench).
 
 ## Porting note
@@ -286,8 +323,10 @@ mirror gates reach the pump through RC filters with a pole near 60 kHz.
 These filters make the bank slow to settle, hence t_PCODE.
 
 **Sizing.** The DAC is larger than the thesis's because this kit's cap_cmim
-mismatch (1% over the square root of the area in um2) needs 4 um2 units for
-the MSB's DNL, and the comparator's input pair adds 0.66 pF to each plate.
+mismatch (1% over the square root of the area in um2) needs units of about
+4 um2 for the MSB's DNL (3.72 um2 drawn, with 0.45 fF of strap coupling
+that weighs with each unit), and the comparator's input pair adds 0.66 pF
+to each plate.
 The pump's NMOS mirror units are 15 x 3 um and its PMOS units 50 x 1 um, for
 flicker noise and headroom, with fingers of at most 5 um, since this kit's
 PSP model loses current on wider fingers. The reset switch is bootstrapped because a plain switch at 0.55 V

@@ -751,3 +751,23 @@ said otherwise.
   extraction). lsb_pcode63 9.72 ps at slow_hot (signoff sim signoff/petac.toml
   gain_fine); carry sums at most 0.30 fF; cdac_msb_weight -0.26 to 0.06 LSB
   over ten samples (signoff run signoff/petac_cdac.toml, SIGNOFF PASS).
+
+## CI over its CPU budget with the DAC extracted: 317 CPU-minutes
+- Seen: the CI run of commit 12b8c4e took 3098 s and 317.3 CPU-minutes
+  against the specification's 180; `signoff run signoff/petac.toml` alone,
+  on the tree of commit 49d19a6, took 254 CPU-minutes (2683 s, /usr/bin/time).
+- Cause: whole-converter transients are most of it (agreement 3297 CPU-s,
+  deadzone 2096 and its planted fault 961, sampled from /proc), and 90% of
+  each run is the devices' evaluation. In convtime's deck at tt more than
+  half of all time points lay within 300 ps after a CLKC edge: the bench's
+  CLKC driver switched there, although CLKC reaches only the logic's input
+  bridge.
+- Tried: trtol 7 in the codes-only decks (18% fewer Newton iterations in
+  convtime; deadzone at tt moved codes in its mismatch samples and its
+  smallest charge step by 0.42 mV): not kept. A 1 ns largest step, a 40 ps
+  minbreak, CLKC ramps of 100 ps or of one time step: each within about 1%
+  of convtime's iterations.
+- Fix, in part: CLKC given at the pin with no driver (11430 Newton
+  iterations in convtime at tt against 15017, the same code, READY 90 ps
+  earlier): the CI run of commit e4514b7 took 2409 s and 223.9
+  CPU-minutes. Still over 180: signoff/pending holds it (ci_cpu_minutes).

@@ -69,14 +69,17 @@ every unit is its own instance so that each has its own mismatch draw.
 
 ## Capacitor DAC (petac_cdac)
 
-Each side has bits 0 to 9 of 2^k unit capacitors (2.0 x 2.0 um cap_cmim,
-about 6.3 fF) and one dummy unit: 1024 units a side. A bit at 1 moves its
+Each side has bits 0 to 9 of 2^k unit capacitors (1.93 x 1.93 um cap_cmim,
+5.90 fF, which with the 0.45 fF that each drawn unit's straps couple to its
+own bottom plate weighs 6.35 fF, about a 2.0 um unit's 6.3 fF alone) and one
+dummy unit: 1024 units a side. A bit at 1 moves its
 bottom plates from VREFP to VREFN on the P side and from VREFN to VREFP on
 the N side; the dummy's plate sits where a 1 bit's would (VREFN on the P
 side). The top plates (the MIM's upper plate, the less parasitic one) are
 TOPP and TOPN. In the schematic each bit is one cap_cmim with the area and
-the perimeter of its 2^k units (w l = 4 2^k um2, 2 (w + l) = 8 2^k um),
-which gives the exact nominal value (1.5 fF/um2 and 40 aF/um of perimeter)
+the perimeter of its 2^k units (w l = 1.93^2 2^k um2, 2 (w + l) =
+4 x 1.93 2^k um), which gives the exact nominal value (1.5 fF/um2 and
+40 aF/um of perimeter)
 and, in this kit's model (sigma = 1%/sqrt(area)), the mismatch of 2^k
 independent units. Copies made with m would share one draw, and a square of
 2^k units would have the wrong share of perimeter.
@@ -148,9 +151,14 @@ What the top plate couples to a bit's line is what the SAR sees as that
 bit's weight, so every unit is drawn alike: a Metal5 VSS line between every
 two columns and a frame inside the ring, and the ring's units with both
 plates on the top plate's net (shorted dummies), so that the outer units
-see what the inner ones see. Every unit then couples the same 0.44 fF to
-its own top plate (Magic), a stub in proportion to each bit's weight, and
-the carry sums delta_n - sum(delta_k, k < n) stay small (cdac_wiring). The
+see what the inner ones see. Every unit then couples the same 0.45 fF to
+its own top plate (Magic: the TopMetal1 straps over the Metal5 plate's rim
+outside the MIM), a stub in proportion to each bit's weight, and the carry
+sums delta_n - sum(delta_k, k < n) stay small (cdac_wiring, at most
+0.30 fF). That coupling switches with its bit, so it is part of the unit:
+the MIM is 1.93 um a side and the Metal5 plate kept at 3.2 um, so that the
+unit weighs what a 2.0 um unit alone does (drawn at 2.0 um, the LSB was 6%
+long). The
 Metal1 lines lie 3.6 um under the plates and need no shield: a Metal3 VSS
 plane over them added 0.8 fF a unit to VSS and changed no carry sum by
 more than 0.1 fF. Metal3 lies only under the ring. There is no TopVia2 in
