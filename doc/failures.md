@@ -770,4 +770,5 @@ said otherwise.
 - Fix, in part: CLKC given at the pin with no driver (11430 Newton
   iterations in convtime at tt against 15017, the same code, READY 90 ps
   earlier): the CI run of commit e4514b7 took 2409 s and 223.9
-  CPU-minutes. Still over 180: signoff/pending holds it (ci_cpu_minutes).
+  CPU-minutes, that of 52ad7f8 (docs after it) 2237 s and 205.7. Still
+  over 180: signoff/pending holds it (ci_cpu_minutes).
