@@ -58,8 +58,8 @@ drawing's PCells and the merge of each bit's units, takes about a minute.
 
 One planted fault, the bypassed turn-on delay held to the dead-zone row, is
 a listed miss in signoff/pending; the same patch is caught by the PFD's
-turn-on row. Also in signoff/pending: CI's CPU time, 206 to 224 CPU-minutes
-against the specification's 180 (see Run times).
+turn-on row. Also in signoff/pending: CI's CPU time, 172 to 224 CPU-minutes
+in three runs against the specification's 180 (see Run times).
 
 The verdict of `signoff run signoff/petac.toml` is **SIGNOFF OPEN**: not
 signed off. `signoff run signoff/petac_cdac.toml` (DRC, LVS, extraction, the
@@ -184,10 +184,12 @@ failed is on the list of open items, `signoff/pending`, which CI prints.
 The whole CI (`bash .ci/run` in a fresh clone, 8 cores, commit e4514b7,
 with both extractions in it) took 2409 s of wall time and 223.9 CPU-minutes
 (user and sys of everything it ran), over the 180 that the specification
-allows (aim 150); a second run, of commit 52ad7f8 (docs after it), took
-2237 s and 205.7 CPU-minutes with every figure the same. The miss stands in
+allows (aim 150). Two more runs with docs after it, every figure the same,
+took 2237 s and 205.7 CPU-minutes (commit 52ad7f8) and 1887 s and 171.5
+(commit 963cb76): the machine's speed moves the figure by a fifth. Two of
+the three missed 180, and none met the aim, so the row stands in
 signoff/pending with the three things tried. A 2-core machine would take
-about 103 to 112 minutes at these CPU times (not measured), against its 120. The run before it, of commit 12b8c4e with a
+about 86 to 112 minutes at these CPU times (not measured), against its 120. The run before it, of commit 12b8c4e with a
 driver on CLKC in every converter bench, took 3098 s and 317.3
 CPU-minutes; with CLKC given at the pin (it reaches only the logic's input
 bridge) convtime at tt takes 24% fewer Newton iterations and the same code.

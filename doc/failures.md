@@ -770,5 +770,6 @@ said otherwise.
 - Fix, in part: CLKC given at the pin with no driver (11430 Newton
   iterations in convtime at tt against 15017, the same code, READY 90 ps
   earlier): the CI run of commit e4514b7 took 2409 s and 223.9
-  CPU-minutes, that of 52ad7f8 (docs after it) 2237 s and 205.7. Still
-  over 180: signoff/pending holds it (ci_cpu_minutes).
+  CPU-minutes, those of 52ad7f8 and 963cb76 (docs after it, every figure
+  the same) 2237 s and 205.7, and 1887 s and 171.5. Two of three over 180:
+  signoff/pending holds it (ci_cpu_minutes).
