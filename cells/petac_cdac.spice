@@ -23,7 +23,7 @@ XMNP BOTP BP VREFN VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}   ; Vgs VDD - 0.375 
 XMPN BOTN BN VREFP VREFP sg13_lv_pmos w={wp} l=0.13u ng={ngp} ; as XMPP
 XMNN BOTN BN VREFN VSS sg13_lv_nmos w={wn} l=0.13u ng={ngn}   ; as XMNP
 * one cap_cmim with the area and perimeter of 2^k units of au x au um
-* (1.93 um: with the 0.44 fF its drawn straps add, a 2.0 um unit's 6.3 fF):
+* (1.93 um: with the 0.45 fF its drawn straps add, a 2.0 um unit's 6.3 fF):
 * w l = au^2 2^k um2, 2 (w + l) = 4 au 2^k um
 XCP TOPP BOTP cap_cmim w={wc*1e-6} l={lc*1e-6}   ; top plate (less parasitic) on TOPP
 XCN TOPN BOTN cap_cmim w={wc*1e-6} l={lc*1e-6}   ; as XCP

@@ -24,7 +24,7 @@ TV1, TM1, TV2, TM2 = (125, 0), (126, 0), (133, 0), (134, 0)
 
 # ---- the array ----
 PITCH = 4.0          # unit pitch: M5 plate 3.2 + VSS line 0.2 + 2 x 0.3
-# unit MIM side: 1.93 um, so that with the 0.44 fF each unit couples from
+# unit MIM side: 1.93 um, so that with the 0.45 fF each unit couples from
 # its TopMetal1 straps to its own Metal5 plate (Magic) the unit is the 6.3 fF
 # of a 2.0 um one alone; 2.0 um units drawn gave LSBs 6% long (10.32 ps at
 # PCODE 63 at slow_hot against its 10 ps row, CI run of commit 12b8c4e)
