@@ -40,12 +40,13 @@ Every row of the specification and of the project's own is met at every
 corner it runs at, the three stretch rows included. The power at tt is
 757 uW against 800: the analog blocks and references take 584 uW and the
 logic 173 uW, measured from its placed netlist. The precision is 12.0 to
-13.1 ps against 15 (model); the INL after gain and offset trim is 0.46 to
-0.74 LSB (stretch, 1 LSB). The comparator's first decision after the
-preamplifier turns on is 1.03 to 1.20 ns at the slow corners, inside the
-logic's earliest sample at 1.345 ns (review F1), and PCODE 63 conversions
-straddling code 512 after a long idle give their right codes. The LSB at
-PCODE 63 is 9.70 ps at the slow corners against 10.
+13.1 ps against 15 (model, for a noiseless IBIAS; the datasheet's Interface
+section says what the source's noise must meet); the INL after gain and
+offset trim is 0.46 to 0.74 LSB (stretch, 1 LSB). The comparator's first
+decision after the preamplifier turns on is 1.03 to 1.20 ns at the slow
+corners, inside the logic's earliest sample at 1.345 ns (review F1), and
+PCODE 63 conversions straddling code 512 after a long idle give their right
+codes. The LSB at PCODE 63 is 9.70 ps at the slow corners against 10.
 
 The DAC is drawn by layout/petac_cdac.py: 2 x 1024 units of 1.93 x 1.93 um
 cap_cmim, common-centroid in a ring of dummies, with its drivers, reset

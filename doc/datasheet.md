@@ -76,6 +76,22 @@ at slow_hot (refsettle on the extracted DAC, CI run of commit e4514b7, limit
 **Bias.** IBIAS is 10 uA into the pin from a source of at least 10 Mohm (a
 cascoded mirror). The bias bank runs whether EN is high or low.
 
+The precision figures are for an IBIAS with no noise of its own beyond its
+source resistance: the model takes the pump's noise from .noise with an
+ideal 10 uA beside 20 Mohm. IPUMP is PCODE x IBIAS / 10 and the pump's gate
+filters pass everything below their pole near 60 kHz, so the pin current's
+relative noise there, flicker noise included, reaches the pump's current in
+proportion and adds to the pump's part of the precision. The room for it is
+the limit less the worst model figure in quadrature, sqrt(15^2 - 13.15^2) =
+7.2 ps at 20 ns (slow_hot, CI run of commit e4514b7), where U is on for at
+most 21.8 ns (t_u is at most 1.79 ns). The source must therefore keep the
+pin current's relative noise, RMS from 1 Hz to about 60 kHz, under
+7.2 ps / 21.8 ns = 3.3 x 10^-4, which is 3.3 nA RMS at 10 uA. For white
+noise that is about 11 pA/sqrt(Hz), over the pole's noise bandwidth of
+pi/2 x 60 kHz. The band starts at 1 Hz, as in the precision figures, so the
+source's devices are sized for their flicker noise and not only for their
+output resistance.
+
 **Clocks.** CLK and CLKC are 160 MHz. CLKC has a fixed phase to CLK (the
 benches use 3.7 ns). HIT, CLK and CLKC are expected from standard-cell
 buffers; the benches drive HIT and CLK through a two-inverter driver of kit
@@ -144,11 +160,11 @@ the DAC extracted), *logic* is the RTL or its routed netlist.
 | stop to ready (ns) | at most 200 | 145.5 | 146.0 | 146.0 | 145.0 | extracted |
 | power at 5 MS/s (uW) | at most 800 | 756.6 | | | | extracted and logic |
 | DNL after gain trim, 0.5-20 ns (LSB) | at most 0.5 | 0.160 (worst of 5 samples) | 0.035 | 0.040 | 0.045 | model |
-| single-shot precision, worst over 0.5-20 ns (ps) | at most 15 | 12.0 | 13.1 | 13.1 | 12.3 | model, noise estimated |
+| single-shot precision, worst over 0.5-20 ns (ps) | at most 15 | 12.0 | 13.1 | 13.1 | 12.3 | model, noise estimated, noiseless IBIAS (Interface, Bias) |
 | model against transistor codes, sixteen intervals (LSB) | at most 2 | 1 | 1 | 1 | 1 | model and extracted |
 | LSB at PCODE 63 (ps) | at most 10 (stretch) | 8.9 | 9.7 | 9.8 | 8.1 | model |
 | LSB at PCODE 63 (ps) | at most 10 (review D5) | | 9.70 | 9.70 | | extracted |
-| precision at PCODE 63 (ps) | at most 8 (stretch) | 4.2 | 4.7 | 4.9 | 4.3 | model, noise estimated |
+| precision at PCODE 63 (ps) | at most 8 (stretch) | 4.2 | 4.7 | 4.9 | 4.3 | model, noise estimated, noiseless IBIAS (Interface, Bias) |
 | INL after gain and offset trim (LSB) | at most 1 (stretch) | 0.59 | 0.46 | 0.74 | 0.68 | model |
 | LSB at PCODE 4 (ps) | at least 100 | | | | 122.6 | extracted |
 | turn-on overlap T_on (ps) | 200 to 400 | 259 | 291 | 288 | 336 | schematic PFD |
